@@ -1,0 +1,111 @@
+Design notes
+============
+
+Each entry is a design failure met while the channel was designed, with its cause
+and the fix that the circuit now carries. Figures come from block runs in ngspice on
+the schematics at the corner named.
+
+Preamplifier
+------------
+
+Discharge current grew with the signal
+   A PMOS discharge between OUT and IN has its source on OUT, so a full-scale step
+   raised its gate-source voltage by 0.12 V and its current from 5 pA to about
+   150 pA. The preamplifier then returned in tens of microseconds and the
+   pole-zero copy could not follow. The discharge is now an NMOS whose source sits
+   on the virtual ground, which keeps its saturation current constant.
+
+Replica could not reach its current
+   With pfet_01v8 devices (threshold near 1 V) the replica that sets the discharge
+   gate needed a gate below VSS to carry 1 nA. The NMOS discharge and its replica
+   fixed this as well.
+
+Replica ratio off by three
+   A 200-finger replica carried 0.66 of the single finger's current for each
+   finger in the models, and the replica of IN sat 13 mV above IN. The discharge
+   came out at 15 pA. The replica and the pole-zero device are now 200 copies of
+   the discharge device, and the replica current is 0.75 nA, which gives 5.6 pA at
+   tt, 6.6 pA at ss_cold and 4.2 pA at ff_hot.
+
+Bias noise through the 52-fold fold sink
+   The reference's current noise, multiplied by the fold sink's mirror ratio,
+   dominated the noise (ENC above 60 e-). A 500 kOhm resistor with the sink's gate
+   capacitance only filtered above 26 kHz. The gates of the fold sink, the load
+   and the cascode are now fed through lvt PMOS resistors of a few MOhm, which
+   need no DC current, with 3 to 7 pF of MOS capacitance.
+
+Slew into Cd compressed full scale
+   With 12 uA in the output branch the preamplifier slewed into the 6.9 pF of Cd,
+   and the shaped full-scale pulse came out 1.6% short of twice the half-scale one
+   at 1.62 V. A 10 kOhm resistor in series with Cd in the shaper now limits the
+   current that Cd draws.
+
+Shaper
+------
+
+Level plan
+   With the first stage resting at the replica level (0.9 V) its 0.53 V swing
+   clipped at 1.62 V. The Sallen-Key's gain leg now returns to REF, and a
+   level-shift current from the baseline holder into the first stage's feedback
+   node sets the first stage's rest halfway between REF and VBL.
+
+Holder out of range
+   An lvt level-shift device needed its gate above the holder amplifier's output
+   range, and the baseline sat 2 mV off. A regular pfet_01v8 behind 1.5 MOhm of
+   degeneration puts the holder's output near 0.3 V at every corner.
+
+Baseline step after a full-scale pulse
+   A 2.9 nA holder tail let one full-scale pulse step the baseline by 5 mV. The
+   tail is now 0.4 nA.
+
+Gain-resistor noise after the filter
+   The Sallen-Key's 1 MOhm gain resistors add white noise after the filter, up to
+   the amplifier's closed-loop bandwidth of about 8 MHz. A 1.5 pF compensation
+   capacitor brings that bandwidth to about 2 MHz. A 0.3 pF capacitor across Rf2
+   cut the noise further but moved the peaking time to 2.57 us, so it was taken
+   out.
+
+REF moved with the signal
+   The first stage's gain resistor and Rd return their signal current to REF. With
+   a 34 kOhm gain resistor and a 2 uA buffer tail, REF rang by 23 mV on each
+   full-scale edge, and the shaped pulse compressed by 1.8%. The gain resistors are
+   now 1 MOhm and 77 kOhm, the buffer's tail is 3 uA, and the series resistor
+   before Cd slows the edge.
+
+First-stage 1/f noise
+   The first stage sees no high-pass of its own, so its input noise reaches the
+   output with a gain of 28 from the baseline holder's corner up. Its NMOS mirror
+   is now 4 um by 20 um, and its lvt input pair 40 um by 2 um.
+
+Kit models
+----------
+
+Parameter checks at the slow corner
+   nfet_01v8 and pfet_01v8 with W = 0.42 um and L = 20 um, and pfet_01v8 with
+   W = 4 um, nf = 2 and L = 2 um, stop ngspice with a fatal BSIM4 parameter check
+   at ss. These sizes are not used.
+
+Trapezoidal ringing
+   The reference's start-up current rang from sample to sample after a fast
+   supply ramp. Every bench runs with method=gear.
+
+Benches
+-------
+
+Co-simulation runs once
+   The sequencer in d_cosim (Icarus) can't start a second analysis in the same
+   ngspice session: after `reset` or a second analysis it prints "This VVP
+   simulation has already run and can not be reused", and its outputs sit at half
+   supply. The threshold search therefore uses a charge staircase inside one
+   transient instead of a bisection with `alterparam` and `reset`, and the enc
+   bench runs its `.noise` first. The transient that gives the enc bench its gain
+   runs second, with the sequencer's outputs at half supply; every block that they
+   reach is unbiased in normal mode, and the gain matched a transient-only run
+   within 0.1% at tt.
+
+Clock edges set the time step
+   A pulse clock with 2 ns edges put about 22 time points into every 100 ns cycle,
+   and the readback bench ran for 263 s. Its clock is now a smooth square (tanh of
+   a sine, edges near 3 ns) with no breakpoints. The bridge into the sequencer
+   still finds each crossing exactly: the sequencer bench gave a STEER width of
+   200.12 ns with either clock.

@@ -1,0 +1,30 @@
+* MINTRA channel
+
+.include $ROOT/netlist/mintra_sequencer_io.spice
+
+* Sequencer compiled for Icarus; build/rtl is made by make rtl
+.model mintra_sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mintra_sequencer.vvp"] delay=100p
+
+.subckt mintra_channel VDD VSS IN VBL VTH ICAL RST CLK RST_N TEST_EN START
++ INJ_CYCLES0 INJ_CYCLES1 INJ_CYCLES2 INJ_CYCLES3 BURST0 BURST1 BURST2 BURST3 LOWRANGE_IN SEL_IN
++ DISC HELD PEAK TOUT BUSY HITS0 HITS1 HITS2 HITS3 HITS4 HITS5 HITS6 HITS7
+
+* Bias and signal chain
+xbias VDD VSS TEN IB_CSA IB_SH IB_DISC IB_STR IB_INJ IB_TB mintra_bias
+xcsa VDD VSS IB_CSA IN CSA REP VGF mintra_csa
+xshaper VDD VSS IB_SH CSA VGF REP VBL SHAPER mintra_shaper
+xdiscrim VDD VSS IB_DISC SHAPER VTH DISC mintra_discrim
+xstretcher VDD VSS IB_STR SHAPER DISC STRETCH_RST PEAK HELD mintra_stretcher
+
+* Test mode: injection, mux and test buffer
+xinject VDD VSS IB_INJ ICAL STEER LOWRANGE RET TEN IN mintra_inject
+xtestbuf VDD VSS IB_TB SHAPER PEAK SEL TEN TOUT mintra_testbuf
+
+* Sequencer and its kit cells
+xsequencer VDD VSS CLK RST_N TEST_EN START DISC
++ INJ_CYCLES0 INJ_CYCLES1 INJ_CYCLES2 INJ_CYCLES3 BURST0 BURST1 BURST2 BURST3 LOWRANGE_IN SEL_IN
++ STEER RET SRST LOWRANGE SEL BUSY HITS0 HITS1 HITS2 HITS3 HITS4 HITS5 HITS6 HITS7 mintra_sequencer_io vdd={vdd}
+xreset_or SRST RST VSS VSS VDD VDD STRETCH_RST sky130_fd_sc_hd__or2_1
+xtest_buffer TEST_EN VSS VSS VDD VDD TEN sky130_fd_sc_hd__buf_2
+
+.ends mintra_channel

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Print how long each bench run of the last sign-off took."""
+import argparse
+import collections
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def run_seconds(folder):
+    """Seconds from a run's first file to its last log, or None when the run left no log."""
+    files = [path for path in folder.iterdir() if path.is_file()]
+    logs = [path for path in files if path.suffix == ".log"]
+    if not files or not logs:
+        return None
+    start = min(path.stat().st_mtime for path in files if path.suffix in (".sp", ".spice"))
+    return max(path.stat().st_mtime for path in logs) - start
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=str(ROOT / "build" / "signoff" / "mintra" / "spec"))
+    args = parser.parse_args()
+    spec = pathlib.Path(args.folder)
+    if not spec.is_dir():
+        print(f"bench_times: no sign-off runs in {spec}", file=sys.stderr)
+        sys.exit(1)
+
+    times = collections.defaultdict(list)
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        for point in sorted(path for path in bench.iterdir() if path.is_dir()):
+            seconds = run_seconds(point)
+            if seconds is not None:
+                times[bench.name].append((point.name, seconds))
+    if not times:
+        print(f"bench_times: no finished run in {spec}", file=sys.stderr)
+        sys.exit(1)
+
+    print("bench        runs  longest (s)  total (s)  longest run   (wall time of each run)")
+    for bench, runs in times.items():
+        point, longest = max(runs, key=lambda item: item[1])
+        total = sum(seconds for _, seconds in runs)
+        print(f"{bench:12s} {len(runs):4d} {longest:12.1f} {total:10.1f}  {point}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,326 @@
+#!/usr/bin/env python3
+"""Figures of the channel's benches, from the data that each deck writes."""
+import argparse
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ECHARGE = 1.602177e-19
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Waveform data
+
+def load(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"missing {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the header {names}")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: data holds nan or inf")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasureError(f"no column {name}; have {', '.join(data)}")
+    return data[name]
+
+
+def window(time, start, stop):
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < 2:
+        raise MeasureError(f"fewer than two points between {start:g} and {stop:g} s")
+    return mask
+
+
+def value_at(time, value, at):
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return float(np.interp(at, time, value))
+
+
+def mean_between(time, value, start, stop):
+    """Time average over a window, by the trapezoid rule."""
+    mask = window(time, start, stop)
+    span = time[mask][-1] - time[mask][0]
+    return float(np.trapezoid(value[mask], time[mask]) / span)
+
+
+def peak(time, value, start, stop):
+    """(time, value) of the largest sample in a window, refined by a parabola through its neighbours."""
+    mask = window(time, start, stop)
+    t, v = time[mask], value[mask]
+    index = int(np.argmax(v))
+    if 0 < index < len(v) - 1:
+        t0, t1, t2 = t[index - 1:index + 2]
+        v0, v1, v2 = v[index - 1:index + 2]
+        denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
+        a = (t2 * (v1 - v0) + t1 * (v0 - v2) + t0 * (v2 - v1)) / denominator
+        b = (t2 * t2 * (v0 - v1) + t1 * t1 * (v2 - v0) + t0 * t0 * (v1 - v2)) / denominator
+        if a < 0:
+            vertex = -b / (2 * a)
+            if t0 <= vertex <= t2:
+                c = v1 - a * t1 * t1 - b * t1
+                return float(vertex), float(a * vertex * vertex + b * vertex + c)
+    return float(t[index]), float(v[index])
+
+
+def rising_edges(time, value, level, start, stop):
+    """Number of upward crossings of a level inside a window."""
+    mask = window(time, start, stop)
+    above = value[mask] > level
+    return int(np.count_nonzero(~above[:-1] & above[1:]))
+
+
+# Noise
+
+def enc_electrons(frequency, density, gain):
+    """Equivalent noise charge: rms of an output noise density (V/sqrt(Hz)), over the gain in V per electron."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if len(frequency) < 2 or len(frequency) != len(density):
+        raise MeasureError("noise spectrum needs matching frequency and density columns")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("noise frequencies must rise")
+    if np.any(density < 0) or gain <= 0:
+        raise MeasureError("noise density and gain must be positive")
+    return float(math.sqrt(np.trapezoid(density ** 2, frequency)) / gain)
+
+
+# Linearity
+
+def inl_percent(charges, heights, full_scale):
+    """Largest distance of the held heights from their least-squares line, in percent of full scale."""
+    charges, heights = np.asarray(charges, float), np.asarray(heights, float)
+    if len(charges) < 3 or len(charges) != len(heights):
+        raise MeasureError("a linearity fit needs three or more charges with one height each")
+    if full_scale <= 0:
+        raise MeasureError("full scale must be positive")
+    slope, offset = np.polyfit(charges, heights, 1)
+    return float(np.max(np.abs(heights - (slope * charges + offset))) / full_scale * 100)
+
+
+def compression_percent(held_full, held_half):
+    """Held full-scale height against twice the held half-scale height, magnitude, in percent."""
+    if held_half <= 0:
+        raise MeasureError("the half-scale height must be positive")
+    return abs(held_full - 2 * held_half) / (2 * held_half) * 100
+
+
+# Threshold
+
+def threshold_from_trials(trials):
+    """Threshold in electrons: the middle of the narrowest bracket between a charge that fired and one that did not."""
+    if not trials:
+        raise MeasureError("no threshold trials")
+    fired = [charge for charge, hit in trials if hit]
+    quiet = [charge for charge, hit in trials if not hit]
+    if not fired or not quiet:
+        raise MeasureError("threshold trials never bracket the firing charge")
+    high, low = min(fired), max(quiet)
+    if low >= high:
+        raise MeasureError(f"trials disagree: {low:g} e- was quiet above {high:g} e- that fired")
+    return (low + high) / 2
+
+
+# Benches
+
+def sim_figures(folder):
+    data = load(folder / "sim.dat")
+    time = column(data, "time")
+    shaper, peak_out = column(data, "v(xdut.shaper)"), column(data, "v(peak)")
+    disc, held, vbl = column(data, "v(disc)"), column(data, "v(held)"), column(data, "v(vbl)")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0") or 0) or max(disc.max(), held.max())
+    half = vdd / 2
+
+    base = mean_between(time, shaper, 15e-6, 19.9e-6)
+    base_fs = mean_between(time, shaper, 38e-6, 39.9e-6)
+    top_time, _ = peak(time, shaper, 40e-6, 48e-6)
+    return {
+        "peaking_us": (top_time - 40.01e-6) * 1e6,
+        "swing_fs_mv": (value_at(time, peak_out, 44.5e-6) - base_fs) * 1e3,
+        "baseline_mv": (base - mean_between(time, vbl, 15e-6, 19.9e-6)) * 1e3,
+        "hits_zero": rising_edges(time, disc, half, 4e-6, 20e-6),
+        "hits_600": rising_edges(time, disc, half, 20e-6, 32e-6),
+        "peak_600_mv": (value_at(time, peak_out, 31e-6) - base) * 1e3,
+        "held_600": int(value_at(time, held, 31e-6) > half),
+        "held_fs": int(value_at(time, held, 44.5e-6) > half),
+        "disc_at_reset": int(value_at(time, disc, 45.9e-6) > half),
+        "held_after_reset": int(value_at(time, held, 58e-6) > half),
+    }
+
+
+STUCK_CURRENT = 0.1e-6
+
+
+def settle_time(time, supply, current, tolerance=0.01):
+    """Seconds from the supply reaching 99% of its final value until the current stays within a tolerance of its final value.
+
+    A reference that never reaches STUCK_CURRENT, or is still moving at the end, gets the time left in the run: a lower bound."""
+    final_supply, final_current = supply[-1], abs(current[-1])
+    if final_supply <= 0:
+        raise MeasureError("the supply never came up")
+    ready = np.nonzero(supply >= 0.99 * final_supply)[0]
+    if not len(ready):
+        raise MeasureError("the supply never reached 99% of its final value")
+    left = time[-1] - time[ready[0]]
+    if final_current < STUCK_CURRENT:
+        return left
+    outside = np.nonzero(np.abs(np.abs(current) - final_current) > tolerance * final_current)[0]
+    last_outside = outside[-1] if len(outside) else -1
+    if last_outside >= len(time) - 2:
+        return left
+    return max(0.0, time[last_outside + 1] - time[ready[0]])
+
+
+def startup_figures(folder):
+    worst = 0.0
+    for ramp in ("fast", "slow"):
+        data = load(folder / f"startup_{ramp}.dat")
+        names = [name for name in data if name != "time"]
+        if len(names) != 2:
+            raise MeasureError(f"startup_{ramp}.dat needs the supply and one current")
+        settle = settle_time(column(data, "time"), data[names[0]], data[names[1]])
+        worst = max(worst, settle)
+        print(f"figures: {ramp} ramp settles {settle * 1e6:.2f} us after the supply", file=sys.stderr)
+    return {"startup_us": worst * 1e6}
+
+
+def spectrum_power(path):
+    """Frequency and the summed squared density of every column of a noise file."""
+    data = load(path)
+    frequency = column(data, "frequency")
+    columns = [value for name, value in data.items() if name != "frequency"]
+    if not columns:
+        raise MeasureError(f"{path} holds no noise column")
+    return frequency, np.sqrt(sum(value ** 2 for value in columns))
+
+
+def enc_figures(folder, charge=600):
+    pulse = load(folder / "enc_pulse.dat")
+    time, shaper = column(pulse, "time"), column(pulse, "v(xdut.shaper)")
+    base = mean_between(time, shaper, 3e-6, 4.9e-6)
+    _, top = peak(time, shaper, 5e-6, 15e-6)
+    gain = (top - base) / charge
+    if gain <= 0:
+        raise MeasureError("the test pulse gave no positive peak")
+    found = {"gain_uv_per_e": gain * 1e6}
+    for name, file in (("enc_e", "enc_total"), ("enc_feedback_e", "enc_feedback"), ("enc_rd_e", "enc_rd"),
+                       ("enc_reference_e", "enc_reference")):
+        found[name] = enc_electrons(*spectrum_power(folder / f"{file}.dat"), gain)
+    return found
+
+
+MC_STAIRCASE = tuple((10e-6 + 6e-6 * index, charge) for index, charge in enumerate(range(100, 601, 50)))
+
+
+def staircase_trials(time, disc, half, steps, spacing=6e-6):
+    """(charge, fired) for each step of a charge staircase: fired when DISC rises within its own spacing."""
+    return [(charge, rising_edges(time, disc, half, start, start + spacing) > 0) for start, charge in steps]
+
+
+def mc_figures(folder):
+    data = load(folder / "mc.dat")
+    time = column(data, "time")
+    shaper, peak_out, disc = column(data, "v(xdut.shaper)"), column(data, "v(peak)"), column(data, "v(disc)")
+    half = float(os.environ.get("SIGNOFF_VDD", "0") or 0) / 2 or disc.max() / 2
+    held_half, held_full = held_heights(time, shaper, peak_out, (96e-6, 121e-6))
+    trials = staircase_trials(time, disc, half, MC_STAIRCASE)
+    print("figures: staircase " + " ".join(f"{charge:g}:{int(hit)}" for charge, hit in trials), file=sys.stderr)
+    return {
+        "hits_zero": rising_edges(time, disc, half, 4e-6, 10e-6),
+        "hits_600": rising_edges(time, disc, half, 82e-6, 92e-6),
+        "held_half_mv": held_half * 1e3,
+        "held_full_mv": held_full * 1e3,
+        "compression_pct": compression_percent(held_full, held_half),
+        "threshold_e": threshold_from_trials(trials),
+    }
+
+
+INL_CHARGES = (600, 1500, 3000, 6000, 10000, 15000, 21000, 27000)
+
+
+def held_heights(time, shaper, peak_out, starts, hold_after=9e-6):
+    """Held PEAK above the shaper's own baseline just before each charge, in volts."""
+    heights = []
+    for start in starts:
+        base = mean_between(time, shaper, start - 2e-6, start - 0.1e-6)
+        heights.append(value_at(time, peak_out, start + hold_after) - base)
+    return np.array(heights)
+
+
+def inl_figures(folder):
+    data = load(folder / "inl.dat")
+    time = column(data, "time")
+    starts = [10e-6 + 25e-6 * index for index in range(len(INL_CHARGES))]
+    heights = held_heights(time, column(data, "v(xdut.shaper)"), column(data, "v(peak)"), starts)
+    if heights[-1] <= 0:
+        raise MeasureError("the full-scale charge held no positive peak")
+    found = {"inl_pct": inl_percent(INL_CHARGES, heights, heights[-1])}
+    found |= {f"held_{charge}_mv": height * 1e3 for charge, height in zip(INL_CHARGES, heights)}
+    return found
+
+
+READBACK_DETECTOR = {600: 10e-6, 6000: 30e-6, 27000: 50e-6}
+READBACK_INJECTED = (27000, 600, 6000)
+
+
+def readback_figures(folder):
+    data = load(folder / "readback.dat")
+    time = column(data, "time")
+    shaper, peak_out, steer = column(data, "v(xdut.shaper)"), column(data, "v(peak)"), column(data, "v(xdut.steer)")
+    half = float(os.environ.get("SIGNOFF_VDD", "0") or 0) / 2 or steer.max() / 2
+    mask = time > 70e-6
+    above = steer[mask] > half
+    starts = time[mask][1:][~above[:-1] & above[1:]]
+    if len(starts) != len(READBACK_INJECTED):
+        raise MeasureError(f"expected {len(READBACK_INJECTED)} injections, found {len(starts)} STEER pulses")
+    detector = dict(zip(READBACK_DETECTOR, held_heights(time, shaper, peak_out, READBACK_DETECTOR.values())))
+    injected = dict(zip(READBACK_INJECTED, held_heights(time, shaper, peak_out, starts, hold_after=7e-6)))
+    found, worst = {}, 0.0
+    for charge in READBACK_DETECTOR:
+        if detector[charge] <= 0:
+            raise MeasureError(f"the {charge} e- detector charge held no positive peak")
+        error = (injected[charge] / detector[charge] - 1) * 100
+        found[f"error_{charge}_pct"] = error
+        worst = max(worst, abs(error))
+    found["error_pct"] = worst
+    return found
+
+
+BENCHES = {"sim": sim_figures, "startup": startup_figures, "enc": enc_figures, "mc": mc_figures, "inl": inl_figures,
+           "readback": readback_figures}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args()
+    try:
+        figures = BENCHES[args.bench](pathlib.Path(args.folder))
+    except MeasureError as error:
+        print(f"figures: {args.bench}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

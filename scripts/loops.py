@@ -1,0 +1,525 @@
+#!/usr/bin/env python3
+"""Loop gain and phase margin of every feedback amplifier in the channel."""
+import argparse
+import dataclasses
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CHANNEL = ROOT / "netlist" / "mintra_channel.spice"
+STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|could not find"
+                   r"|no such vector|unknown subckt|unknown model", re.I)
+
+
+class LoopError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Fixture:
+    test_mode: bool
+    detector: bool
+
+
+@dataclasses.dataclass(frozen=True)
+class Loop:
+    name: str
+    cell: str
+    net: str
+    moved: tuple
+    fixture: str
+    figure: str = "min_pm_deg"
+    levels: tuple = ()
+    no_crossover: bool = False
+
+
+FIXTURES = {
+    "normal": Fixture(test_mode=False, detector=True),
+    "test": Fixture(test_mode=True, detector=False),
+}
+
+# Loop table
+# Each loop is broken at one net of its cell. The listed terminals (DEVICE, or DEVICE.PIN with
+# d g s b for transistors and 1, 2, ... by position otherwise) move to the far side, which the
+# probe drives, so they must be where the signal enters the loop after the break. Levels are
+# logic states that the operating point must show, as (NET, 0 or 1).
+LOOPS = (
+    Loop("csa", "mintra_csa", "IN", ("XM1.g",), "normal", figure="csa_pm_deg"),
+    Loop("csa_test", "mintra_csa", "IN", ("XM1.g",), "test", figure="csa_pm_deg"),
+    Loop("shaper_ref", "mintra_shaper", "REF", ("XMR1.g",), "normal"),
+    Loop("shaper_stage1", "mintra_shaper", "FB", ("XM1A.g",), "normal"),
+    Loop("shaper_sallen_key", "mintra_shaper", "OUT", ("XRF2", "XCS1"), "normal"),
+    Loop("shaper_holder", "mintra_shaper", "VINT", ("XMHS.g",), "normal"),
+    Loop("stretcher_track", "mintra_stretcher", "VH", ("XMN2.g", "XMP2.g"), "normal",
+         levels=(("ARMED", 0), ("HOLD", 0), ("CHARGE", 1))),
+    Loop("testbuf", "mintra_testbuf", "TOUT", ("XMIN1.g", "XMIP1.g"), "test", levels=(("TENB", 0),)),
+    Loop("inject_dump", "mintra_inject", "DUMP", ("XMF2.g",), "test", levels=(("TENB", 0),)),
+)
+
+# Cells that hold a feedback amplifier, each of which needs at least one loop above
+AMPLIFIER_CELLS = ("mintra_csa", "mintra_shaper", "mintra_stretcher", "mintra_testbuf", "mintra_inject")
+
+SWEEP = "dec 20 10m 10g"
+MOS_PINS = {"d": 0, "g": 1, "s": 2, "b": 3}
+IDLE_OUTPUTS = ("STEER", "RET", "SRST", "LOWRANGE", "SEL")
+TOKEN = re.compile(r"""[^\s='"{]+\s*=\s*(?:'[^']*'|"[^"]*"|\{[^}]*\}|[^\s'"{]+)|'[^']*'|\{[^}]*\}|\S+""")
+
+
+# Netlist text
+
+def logical_lines(text):
+    """Lines of a SPICE text with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Every .subckt of a text, by lower-case name, as its logical lines."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            found[current] = [line]
+        elif current is not None:
+            found[current].append(line)
+            if keyword == ".ends":
+                current = None
+    return found
+
+
+def tokens(line):
+    """Words of an element line, a quoted or braced parameter value kept whole."""
+    return TOKEN.findall(line)
+
+
+def model_index(words):
+    """Position of the subcircuit name of an X line: the word before the first parameter."""
+    for index, word in enumerate(words):
+        if "=" in word:
+            return index - 1
+    return len(words) - 1
+
+
+def device_nodes(words):
+    """Indices of the node tokens of an element line."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        return list(range(1, model_index(words)))
+    if kind == "m":
+        return [1, 2, 3, 4]
+    if kind in "eg":
+        return [1, 2, 3, 4]
+    if kind in "rclvifhd":
+        return [1, 2]
+    raise LoopError(f"cannot read the nodes of {words[0]}")
+
+
+def pin_index(words, pin):
+    """Position among the device's nodes of a pin named d g s b or by number."""
+    if pin.isdigit():
+        return int(pin) - 1
+    model = words[model_index(words)].lower()
+    if (words[0][0].lower() == "m" or "fet" in model) and pin.lower() in MOS_PINS:
+        return MOS_PINS[pin.lower()]
+    raise LoopError(f"{words[0]} has no pin {pin}")
+
+
+def break_loop(lines, loop):
+    """A cell's lines with the loop's terminals moved to a far net and the probe placed."""
+    net = loop.net.lower()
+    far = f"loop_{loop.name}"
+    ports = [word.lower() for word in lines[0].split()[2:] if "=" not in word]
+    body = [tokens(line) for line in lines[1:-1]]
+    nets = set(ports)
+    for words in body:
+        if not words[0].startswith("."):
+            nets.update(words[index].lower() for index in device_nodes(words))
+    if net not in nets:
+        raise LoopError(f"loop {loop.name}: {loop.cell} has no net {loop.net}")
+    if far in nets:
+        raise LoopError(f"loop {loop.name}: {loop.cell} already has a net {far}")
+
+    # Move the named terminals
+    for terminal in loop.moved:
+        device, _, pin = terminal.partition(".")
+        matches = [words for words in body if words[0].lower() == device.lower()]
+        if len(matches) != 1:
+            raise LoopError(f"loop {loop.name}: {loop.cell} has no device {device}")
+        words = matches[0]
+        nodes = device_nodes(words)
+        on_net = [index for index in nodes if words[index].lower() == net]
+        if pin:
+            position = pin_index(words, pin)
+            if position >= len(nodes) or nodes[position] not in on_net:
+                raise LoopError(f"loop {loop.name}: {terminal} is not on net {loop.net}")
+            on_net = [nodes[position]]
+        if not on_net:
+            raise LoopError(f"loop {loop.name}: {device} has no terminal on net {loop.net}")
+        for index in on_net:
+            words[index] = far
+
+    # Check that the near side still holds something
+    near = sum(words[index].lower() == net for words in body if not words[0].startswith(".")
+               for index in device_nodes(words))
+    if near == 0 and net not in ports:
+        raise LoopError(f"loop {loop.name}: every terminal on {loop.net} was moved")
+
+    probe = [f"vloop_{loop.name} {far} {net} dc 0 ac 0", f"iloop_{loop.name} 0 {net} dc 0 ac 0"]
+    return [lines[0]] + [" ".join(words) for words in body] + probe + [lines[-1]]
+
+
+def copy_cell(lines, loops, name):
+    """A renamed copy of a cell with every loop of the list broken."""
+    nets = [loop.net.lower() for loop in loops]
+    if len(set(nets)) != len(nets):
+        raise LoopError(f"two loops of {loops[0].cell} in one fixture break the same net")
+    for loop in loops:
+        lines = break_loop(lines, loop)
+    header = lines[0].split()
+    header[1] = name
+    return [" ".join(header)] + lines[1:]
+
+
+# Channel and fixtures
+
+def channel_text(cells, fixture):
+    """The channel subcircuit for a fixture, with the broken cells and the idle sequencer."""
+    lines = CHANNEL.read_text().replace("${ROOT}", str(ROOT)).replace("$ROOT", str(ROOT))
+    lines = subcircuits(lines).get("mintra_channel")
+    if not lines:
+        raise LoopError(f"{CHANNEL} holds no subcircuit mintra_channel")
+    out = []
+    seen = {}
+    for line in lines:
+        words = tokens(line)
+        if words[0].lower() == ".subckt":
+            words[1] = f"mintra_channel_{fixture}"
+        elif words[0][0].lower() == "x":
+            last = model_index(words)
+            model = words[last].lower()
+            if model == "mintra_sequencer_io":
+                words = words[:last + 1]
+                words[last] = "mintra_sequencer_idle"
+            elif model in cells:
+                seen.setdefault(model, []).append(words[0].lower())
+                words[last] = cells[model]
+        out.append(" ".join(words))
+    for cell in cells:
+        if len(seen.get(cell, [])) != 1:
+            raise LoopError(f"the channel must hold exactly one instance of {cell}")
+    return out, {cell: names[0] for cell, names in seen.items()}
+
+
+def sequencer_idle():
+    """The sequencer wrapper's ports with its analog outputs held at their idle levels."""
+    wrapper = subcircuits((ROOT / "netlist" / "mintra_sequencer_io.spice").read_text()).get("mintra_sequencer_io")
+    if not wrapper:
+        raise LoopError("netlist/mintra_sequencer_io.spice holds no subcircuit mintra_sequencer_io")
+    ports = [word for word in wrapper[0].split()[2:] if "=" not in word]
+    upper = [port.upper() for port in ports]
+    missing = [name for name in ("VDD", "VSS", *IDLE_OUTPUTS) if name not in upper]
+    if missing:
+        raise LoopError(f"the sequencer wrapper lost ports {', '.join(missing)}")
+    lines = [".subckt mintra_sequencer_idle " + " ".join(ports)]
+    for name in IDLE_OUTPUTS:
+        lines.append(f"xidle_{name.lower()} VSS VSS VSS VDD VDD {name} sky130_fd_sc_hd__buf_2")
+    flags = [port for port in upper if port == "BUSY" or port.startswith("HITS")]
+    lines += [f"ridle_{flag.lower()} {flag} VSS 100" for flag in flags]
+    lines.append(".ends")
+    return lines
+
+
+def fixture_lines(name, fixture, subckt_ports):
+    """Sources and loads around one channel, as the whole-channel benches drive it."""
+    node = {port: f"{name}_{port.lower()}" for port in subckt_ports} | {"VSS": "0"}
+    high = {"RST_N"} | ({"TEST_EN"} if fixture.test_mode else set())
+    lines = [f"* Fixture {name}",
+             f"vvdd_{name} {node['VDD']} 0 {{vdd}}",
+             f"vvbl_{name} {name}_vbl_source 0 0.25", f"rvbl_{name} {name}_vbl_source {node['VBL']} 1k",
+             f"vvth_{name} {name}_vth_source 0 0.2572", f"rvth_{name} {name}_vth_source {node['VTH']} 1k",
+             f"vhigh_{name} {name}_high 0 {{vdd}}",
+             f"iical_{name} {node['ICAL']} 0 0"]
+    if fixture.detector:
+        lines += [f"cdet_{name} {node['IN']} 0 150f", f"ileak_{name} {node['IN']} 0 1p"]
+    digital = ["RST", "CLK", "RST_N", "TEST_EN", "START", "LOWRANGE_IN", "SEL_IN"]
+    digital += [port for port in subckt_ports if port.startswith(("INJ_CYCLES", "BURST"))]
+    for port in digital:
+        level = f"{name}_high" if port in high else "0"
+        lines.append(f"rdrive_{name}_{port.lower()} {node[port]} {level} 100")
+    lines += [f"cpeak_{name} {node['PEAK']} 0 1p", f"ctout_{name} {node['TOUT']} 0 20p",
+              f"cdisc_{name} {node['DISC']} 0 20f", f"cheld_{name} {node['HELD']} 0 20f"]
+    lines.append(f"x{name} " + " ".join(node[port] for port in subckt_ports) + f" mintra_channel_{name}")
+    return lines
+
+
+def compose(loops, header, netlist, pdk_root):
+    """The deck, and the operating-point levels that the loop table asks for."""
+    cells = subcircuits(netlist.read_text())
+    channel = subcircuits(CHANNEL.read_text().replace("$ROOT", str(ROOT))).get("mintra_channel")
+    if not channel:
+        raise LoopError(f"{CHANNEL} holds no subcircuit mintra_channel")
+    ports = [word.upper() for word in channel[0].split()[2:] if "=" not in word]
+
+    deck = ["MINTRA loop gain", f".include {header}", f".include {netlist}"]
+    if "sky130_fd_sc_hd__buf_2" not in cells:
+        deck.append(f".include {pathlib.Path(pdk_root) / STDCELLS}")
+    deck += sequencer_idle()
+
+    # Build one channel per fixture around its broken cells
+    probes = {}
+    levels = {}
+    for fixture in sorted({loop.fixture for loop in loops}):
+        if fixture not in FIXTURES:
+            raise LoopError(f"unknown fixture {fixture}")
+        here = [loop for loop in loops if loop.fixture == fixture]
+        copies = {}
+        for cell in sorted({loop.cell.lower() for loop in here}):
+            if cell not in cells:
+                raise LoopError(f"{netlist.name} holds no subcircuit {cell}")
+            name = f"{cell}_{fixture}_loops"
+            deck += copy_cell(cells[cell], [loop for loop in here if loop.cell.lower() == cell], name)
+            copies[cell] = name
+        text, instances = channel_text(copies, fixture)
+        deck += text
+        deck += fixture_lines(fixture, FIXTURES[fixture], ports)
+        for loop in here:
+            path = f"x{fixture}.{instances[loop.cell.lower()]}"
+            probes[loop.name] = (f"v({path}.loop_{loop.name})", f"v.{path}.vloop_{loop.name}",
+                                 f"i.{path}.iloop_{loop.name}")
+            for net, level in loop.levels:
+                levels[f"v({path}.{net.lower()})"] = (loop.name, net, level)
+
+    # Check the operating point, then run each probe's two injections
+    deck += [".option gmin=1e-15", "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    saves = [node for node, _, _ in probes.values()] + [f"{source}#branch" for _, source, _ in probes.values()]
+    deck.append("save " + " ".join(saves + list(levels)))
+    if levels:
+        deck += ["op", "wrdata levels.dat " + " ".join(levels)]
+    for loop in loops:
+        deck += probe_commands(loop.name, *probes[loop.name], SWEEP)
+    deck += ["quit", ".endc", ".end"]
+    return "\n".join(deck) + "\n", levels
+
+
+def probe_commands(name, node, source, current, sweep):
+    """Control lines for the voltage run and the current run of one probe."""
+    return [f"alter @{source}[acmag]=1", f"ac {sweep}", f"wrdata {name}_voltage.dat {node} {source}#branch",
+            f"alter @{source}[acmag]=0", f"alter @{current}[acmag]=1", f"ac {sweep}",
+            f"wrdata {name}_current.dat {node} {source}#branch", f"alter @{current}[acmag]=0"]
+
+
+# Loop-gain arithmetic
+
+def read_complex(path):
+    """Frequency and the two complex columns (far-side voltage, probe current) of an AC wrdata file."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise LoopError(f"missing {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise LoopError(f"{path.name} holds no data")
+    names = lines[0]
+    if len(names) != 5 or names[1] != names[2] or names[3] != names[4]:
+        raise LoopError(f"{path.name}: header {' '.join(names)} is not a frequency and two complex vectors")
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise LoopError(f"{path.name}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != 5:
+        raise LoopError(f"{path.name}: rows do not match the header")
+    if not np.all(np.isfinite(rows)):
+        raise LoopError(f"{path.name}: data holds nan or inf")
+    frequency = rows[:, 0]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise LoopError(f"{path.name}: frequency is not a rising positive sweep")
+    return frequency, rows[:, 1] + 1j * rows[:, 2], rows[:, 3] + 1j * rows[:, 4]
+
+
+def loop_gain(voltage_run, current_run):
+    """T(f) from the voltage run and the current run of one probe.
+
+    A unit series voltage (far side positive) gives the far-side voltage 1/(1+Tv). A unit current
+    into the net gives the far-side current 1/(1+Ti), which is minus the probe's branch current
+    because that flows from the far side into the source. Then 1/(1+T) = 1/(1+Tv) + 1/(1+Ti).
+    """
+    frequency, far_voltage, _ = voltage_run
+    frequency_current, _, branch = current_run
+    if len(frequency) != len(frequency_current) or not np.allclose(frequency, frequency_current, rtol=1e-6):
+        raise LoopError("the voltage and current runs have different frequencies")
+    total = far_voltage - branch
+    if np.any(total == 0):
+        raise LoopError("the probe reads zero")
+    return frequency, 1 / total - 1
+
+
+def wrap(degrees):
+    """An angle in (-180, 180] degrees."""
+    return 180 - (180 - degrees) % 360
+
+
+def crossings(frequency, gain):
+    """(frequency, phase margin) wherever |T| falls through 1, interpolated in log frequency.
+
+    A rise through 1 is left out: below a slow outer loop's crossover an inner loop's T rises with
+    phase near +90 degrees, which would read as a false -90 degree margin.
+    """
+    level = np.log(np.abs(gain))
+    phase = np.degrees(np.angle(gain))
+    found = []
+    for index in np.nonzero((level[:-1] >= 0) & (level[1:] < 0))[0]:
+        share = level[index] / (level[index] - level[index + 1])
+        at = np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index]))
+        step = wrap(phase[index + 1] - phase[index])
+        found.append((float(at), float(wrap(180 + phase[index] + share * step))))
+    return found
+
+
+def margin(frequency, gain, no_crossover=False):
+    """The least phase margin over the unity-gain crossovers, and its frequency."""
+    found = crossings(frequency, gain)
+    if not found:
+        below = np.all(np.abs(gain) < 1)
+        if no_crossover and below:
+            return 180.0, 0.0
+        where = "stays below 1" if below else "never falls through 1"
+        raise LoopError(f"|T| {where} from {frequency[0]:g} to {frequency[-1]:g} Hz")
+    at, worst = min(found, key=lambda pair: pair[1])
+    return worst, at
+
+
+def summary(results, loops):
+    """Figures from per-loop (margin, crossover), worst case per figure."""
+    figures = {}
+    for loop in loops:
+        if loop.name not in results:
+            raise LoopError(f"no result for loop {loop.name}")
+        worst, at = results[loop.name]
+        figures[f"pm_{loop.name}_deg"] = worst
+        figures[f"ugf_{loop.name}_hz"] = at
+        figures[loop.figure] = min(figures.get(loop.figure, worst), worst)
+    return figures
+
+
+# Simulation
+
+def check_log(text):
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if errors:
+        raise LoopError("ngspice: " + "; ".join(errors[:3]))
+
+
+def check_levels(path, levels, vdd):
+    """Logic states of the operating point against those the loop table asks for."""
+    if not levels:
+        return
+    if not path.exists():
+        raise LoopError(f"missing {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[1]) != len(lines[0]):
+        raise LoopError(f"{path.name} is not one operating point")
+    values = dict(zip(lines[0], map(float, lines[1])))
+    for node, (name, net, level) in levels.items():
+        if node not in values:
+            raise LoopError(f"{path.name} lacks {node}")
+        if (values[node] > vdd / 2) != bool(level):
+            raise LoopError(f"loop {name}: {net} is at {values[node]:.3f} V, not logic {level}")
+
+
+def run(loops, folder, timeout):
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    for path in (header, netlist):
+        if not path.exists():
+            raise LoopError(f"missing {path}")
+    deck, levels = compose(loops, header, netlist, pdk_root)
+    if loops == LOOPS:
+        covered = {loop.cell.lower() for loop in loops}
+        missing = [cell for cell in AMPLIFIER_CELLS if cell not in covered]
+        if missing:
+            raise LoopError(f"no loop entry for {', '.join(missing)}")
+    for path in folder.glob("*.dat"):
+        path.unlink()
+    (folder / "loops.sp").write_text(deck)
+    if not (folder / ".spiceinit").exists():
+        (folder / ".spiceinit").write_text("set ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+
+    # Run every loop of every fixture in one ngspice session
+    print(f"loops: {len(loops)} loops in ngspice", flush=True)
+    start = time.monotonic()
+    try:
+        done = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    except FileNotFoundError:
+        raise LoopError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise LoopError(f"ngspice ran longer than {timeout} s") from None
+    (folder / "loops.log").write_text(done.stdout + done.stderr)
+    print(f"loops: ngspice took {time.monotonic() - start:.1f} s", flush=True)
+    if done.returncode != 0:
+        raise LoopError(f"ngspice exited with {done.returncode}; see {folder / 'loops.log'}")
+    check_log(done.stdout + done.stderr)
+
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise LoopError("SIGNOFF_VDD is not set")
+    check_levels(folder / "levels.dat", levels, vdd)
+
+    # Reduce each loop to its margin
+    results = {}
+    for loop in loops:
+        frequency, gain = loop_gain(read_complex(folder / f"{loop.name}_voltage.dat"),
+                                    read_complex(folder / f"{loop.name}_current.dat"))
+        np.savetxt(folder / f"{loop.name}_gain.csv",
+                   np.column_stack([frequency, 20 * np.log10(np.abs(gain)), np.degrees(np.angle(gain))]),
+                   delimiter=",", header="frequency_hz,gain_db,phase_deg", comments="", fmt="%.6e")
+        results[loop.name] = margin(frequency, gain, loop.no_crossover)
+    return results
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--loops", help="comma-separated loop names (default: every loop)")
+    parser.add_argument("--timeout", type=float, default=1800)
+    args = parser.parse_args()
+    try:
+        for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not os.environ.get(variable):
+                raise LoopError(f"{variable} is not set")
+        loops = LOOPS
+        if args.loops:
+            names = args.loops.split(",")
+            unknown = set(names) - {loop.name for loop in LOOPS}
+            if unknown:
+                raise LoopError(f"unknown loops {', '.join(sorted(unknown))}")
+            loops = tuple(loop for loop in LOOPS if loop.name in names)
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        figures = summary(run(loops, folder, args.timeout), loops)
+    except LoopError as error:
+        print(f"loops: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

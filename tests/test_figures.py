@@ -1,0 +1,244 @@
+"""Bench measurements against signals with known answers."""
+import math
+
+import numpy as np
+import pytest
+
+import figures
+from figures import MeasureError
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = zip(*columns.values())
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def test_peak_finds_time_and_height_between_samples():
+    time = np.arange(0, 10e-6, 0.05e-6)
+    value = 0.3 + 0.5 * np.exp(-((time - 4.013e-6) / 1e-6) ** 2)
+    at, height = figures.peak(time, value, 1e-6, 9e-6)
+    assert at == pytest.approx(4.013e-6, abs=2e-9)
+    assert height == pytest.approx(0.8, abs=1e-4)
+
+
+def test_peak_of_a_falling_edge_is_the_window_start():
+    time = np.linspace(0, 1, 101)
+    at, height = figures.peak(time, 1 - time, 0.2, 0.8)
+    assert at == pytest.approx(0.2)
+    assert height == pytest.approx(0.8)
+
+
+def test_rising_edges_counts_only_inside_the_window():
+    time = np.linspace(0, 10, 1001)
+    square = ((time % 2) > 1).astype(float) * 1.8
+    assert figures.rising_edges(time, square, 0.9, 0, 10) == 5
+    assert figures.rising_edges(time, square, 0.9, 2.5, 6.5) == 2
+    assert figures.rising_edges(time, 1.8 - square, 0.9, 2.5, 6.5) == 2
+
+
+def test_mean_between_averages_a_ramp():
+    time = np.linspace(0, 4, 401)
+    assert figures.mean_between(time, 2 * time, 1, 3) == pytest.approx(4)
+
+
+def test_value_at_outside_the_run_fails():
+    with pytest.raises(MeasureError):
+        figures.value_at(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0)
+
+
+def test_enc_of_white_noise():
+    frequency = np.array([0.0, 0.5e6, 1e6])
+    density = np.full(3, 1e-6)
+    # 1 uV/sqrt(Hz) over 1 MHz is 1 mV rms; at 10 uV per electron that is 100 e-.
+    assert figures.enc_electrons(frequency, density, 1e-5) == pytest.approx(100, rel=1e-9)
+    assert figures.enc_electrons(frequency, 2 * density, 1e-5) == pytest.approx(200, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, density, gain", [
+    ([1.0], [1e-6], 1e-5),
+    ([1.0, 2.0], [1e-6], 1e-5),
+    ([2.0, 1.0], [1e-6, 1e-6], 1e-5),
+    ([1.0, 2.0], [1e-6, 1e-6], 0.0),
+])
+def test_enc_refuses_bad_spectra(frequency, density, gain):
+    with pytest.raises(MeasureError):
+        figures.enc_electrons(frequency, density, gain)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_inl_of_a_symmetric_bump(sign):
+    charges = [0, 1, 2, 3, 4]
+    heights = [0, 0, sign, 0, 0]
+    # The fitted line is flat at 0.2 (or -0.2), so the bump lies 0.8 from it.
+    assert figures.inl_percent(charges, heights, 4) == pytest.approx(20)
+
+
+def test_inl_of_a_straight_line_is_zero():
+    charges = np.array([600, 3000, 6000, 13500, 27000])
+    assert figures.inl_percent(charges, 2.4e-5 * charges + 0.25, 0.65) == pytest.approx(0, abs=1e-9)
+
+
+def test_inl_needs_three_points():
+    with pytest.raises(MeasureError):
+        figures.inl_percent([1, 2], [1, 2], 1)
+
+
+@pytest.mark.parametrize("full, half, expected", [(0.98, 0.5, 2.0), (1.02, 0.5, 2.0), (0.5, 0.5, 50.0)])
+def test_compression(full, half, expected):
+    assert figures.compression_percent(full, half) == pytest.approx(expected)
+
+
+def test_compression_refuses_a_missing_half_scale():
+    with pytest.raises(MeasureError):
+        figures.compression_percent(0.6, 0.0)
+
+
+def test_threshold_from_trials_in_any_order():
+    trials = [(600, True), (0, False), (300, False), (450, True), (375, False)]
+    assert figures.threshold_from_trials(trials) == pytest.approx(412.5)
+    assert figures.threshold_from_trials(list(reversed(trials))) == pytest.approx(412.5)
+
+
+@pytest.mark.parametrize("trials", [[], [(600, True)], [(0, False), (100, False)], [(300, True), (400, False)]])
+def test_threshold_refuses_trials_that_do_not_bracket(trials):
+    with pytest.raises(MeasureError):
+        figures.threshold_from_trials(trials)
+
+
+def test_load_refuses_missing_and_garbled_files(tmp_path):
+    with pytest.raises(MeasureError):
+        figures.load(tmp_path / "none.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(a)\n0 1\n1e-9 x\n2e-9 3\n")
+    with pytest.raises(MeasureError):
+        figures.load(garbled)
+    short = tmp_path / "short.dat"
+    short.write_text("time v(a)\n0 1\n1e-9\n2e-9 3\n")
+    with pytest.raises(MeasureError):
+        figures.load(short)
+
+
+def synthetic_sim(path, vdd=1.8):
+    time = np.arange(0, 60e-6, 20e-9)
+    shaper = np.full_like(time, 0.2512)
+    # A 600 e- pulse at 20 us and a full-scale pulse at 40 us peaking 2.0 us after the charge.
+    shaper += 0.0144 * np.exp(-((time - 22e-6) / 1e-6) ** 2)
+    shaper += 0.62 * np.exp(-((time - 42.01e-6) / 0.7e-6) ** 2)
+    peak = np.where(time > 22e-6, 0.2512 + 0.0144, 0.2512)
+    peak = np.where(time > 33e-6, 0.2512, peak)
+    peak = np.where(time > 42e-6, 0.2512 + 0.62, peak)
+    disc = np.where(((time > 21.5e-6) & (time < 23e-6)) | ((time > 40.5e-6) & (time < 48e-6)), vdd, 0.0)
+    held = np.where(((time > 22.5e-6) & (time < 32e-6)) | ((time > 42.5e-6) & (time < 45e-6)), vdd, 0.0)
+    write_columns(path / "sim.dat", {"time": time, "v(xdut.shaper)": shaper, "v(peak)": peak,
+                                      "v(disc)": disc, "v(held)": held, "v(vbl)": np.full_like(time, 0.25)})
+
+
+def test_sim_figures_of_a_synthetic_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    synthetic_sim(tmp_path)
+    found = figures.sim_figures(tmp_path)
+    assert found["peaking_us"] == pytest.approx(2.0, abs=0.02)
+    assert found["swing_fs_mv"] == pytest.approx(620, abs=0.5)
+    assert found["baseline_mv"] == pytest.approx(1.2, abs=0.01)
+    assert found["hits_zero"] == 0
+    assert found["hits_600"] == 1
+    assert found["peak_600_mv"] == pytest.approx(14.4, abs=0.1)
+    assert (found["held_600"], found["held_fs"], found["disc_at_reset"], found["held_after_reset"]) == (1, 1, 1, 0)
+
+
+def test_sim_figures_refuse_a_missing_column(tmp_path):
+    (tmp_path / "sim.dat").write_text("time v(peak)\n0 0\n1e-6 0\n2e-6 0\n")
+    with pytest.raises(MeasureError):
+        figures.sim_figures(tmp_path)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 100e-6, 100001)
+    supply = np.minimum(time / 1e-6, 1.0) * 1.8
+    current = 1e-6 * (1 - np.exp(-np.maximum(time - 1e-6, 0) / 2e-6))
+    # Within 1% of the final value after 2 us times ln(100), counted from the supply reaching 99%.
+    expected = 2e-6 * math.log(100) + 1e-6 - 0.99e-6
+    assert figures.settle_time(time, supply, current) == pytest.approx(expected, rel=1e-3)
+    assert figures.settle_time(time, supply, -current) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_of_a_stuck_reference_is_the_run_left():
+    time = np.linspace(0, 60e-6, 6001)
+    supply = np.minimum(time / 1e-6, 1.0) * 1.8
+    assert figures.settle_time(time, supply, np.full_like(time, 1e-12)) == pytest.approx(60e-6 - 0.99e-6, rel=1e-3)
+
+
+def test_settle_time_of_a_ringing_reference_is_the_run_left():
+    time = np.linspace(0, 60e-6, 6001)
+    supply = np.minimum(time / 1e-6, 1.0) * 1.8
+    current = 1e-6 * (1 + 0.2 * np.sin(time * 2e6))
+    assert figures.settle_time(time, supply, current) == pytest.approx(60e-6 - 0.99e-6, rel=1e-3)
+
+
+def test_held_heights_against_each_own_baseline():
+    time = np.arange(0, 60e-6, 10e-9)
+    shaper = np.where(time < 25e-6, 0.25, 0.26)
+    peak = np.where(time > 12e-6, 0.55, 0.25)
+    peak = np.where(time > 31e-6, 0.46, peak)
+    heights = figures.held_heights(time, shaper, peak, [10e-6, 30e-6])
+    assert heights == pytest.approx([0.30, 0.20])
+
+
+def test_enc_figures_scale_with_the_gain(tmp_path):
+    frequency = np.array([1.0, 1e6])
+    write_columns(tmp_path / "enc_total.dat", {"frequency": frequency, "onoise_spectrum": np.full(2, 1e-6)})
+    write_columns(tmp_path / "enc_feedback.dat", {"frequency": frequency, "a": np.full(2, 0.3e-6)})
+    write_columns(tmp_path / "enc_rd.dat", {"frequency": frequency, "a": np.full(2, 0.3e-6), "b": np.full(2, 0.4e-6)})
+    write_columns(tmp_path / "enc_reference.dat", {"frequency": frequency, "a": np.full(2, 0.1e-6)})
+    time = np.arange(0, 20e-6, 10e-9)
+    shaper = 0.25 + 0.012 * np.exp(-((time - 7e-6) / 0.6e-6) ** 2)
+    write_columns(tmp_path / "enc_pulse.dat", {"time": time, "v(xdut.shaper)": shaper})
+    found = figures.enc_figures(tmp_path)
+    # 600 e- give 12 mV, 20 uV per electron; 1 uV/sqrt(Hz) over 1 MHz is 1 mV rms, so 50 e-.
+    assert found["gain_uv_per_e"] == pytest.approx(20, rel=1e-3)
+    assert found["enc_e"] == pytest.approx(50, rel=1e-3)
+    assert found["enc_rd_e"] == pytest.approx(25, rel=1e-3)
+    assert found["enc_feedback_e"] == pytest.approx(15, rel=1e-3)
+
+
+def test_staircase_trials_mark_each_step():
+    time = np.arange(0, 40e-6, 10e-9)
+    disc = np.where((time > 21e-6) & (time < 23e-6), 1.8, 0.0)
+    disc = np.where((time > 27.5e-6) & (time < 30e-6), 1.8, disc)
+    steps = [(10e-6, 100), (16e-6, 200), (22e-6, 300), (28e-6, 400)]
+    # DISC rising at 21 us belongs to the 200 e- step, the one at 27.5 us to 300 e-.
+    assert figures.staircase_trials(time, disc, 0.9, steps) == [(100, False), (200, True), (300, True), (400, False)]
+
+
+def synthetic_readback(path, injected_scale):
+    time = np.arange(0, 170e-6, 20e-9)
+    shaper = np.full_like(time, 0.25)
+    peak = np.full_like(time, 0.24)
+    steer = np.zeros_like(time)
+    for start, charge in ((10e-6, 600), (30e-6, 6000), (50e-6, 27000)):
+        peak = np.where((time > start + 2e-6) & (time < start + 10e-6), 0.25 + 2.3e-5 * charge, peak)
+    for start, charge in ((80.3e-6, 27000), (110.3e-6, 600), (140.3e-6, 6000)):
+        steer = np.where((time >= start) & (time < start + 0.2e-6), 1.8, steer)
+        peak = np.where((time > start + 2e-6) & (time < start + 8e-6),
+                        0.25 + 2.3e-5 * charge * injected_scale.get(charge, 1.0), peak)
+    write_columns(path / "readback.dat", {"time": time, "v(xdut.shaper)": shaper, "v(peak)": peak,
+                                           "v(xdut.steer)": steer, "v(held)": np.zeros_like(time)})
+
+
+@pytest.mark.parametrize("scale, worst", [({600: 1.08}, 8.0), ({27000: 0.95, 600: 1.02}, 5.0)])
+def test_readback_takes_the_worst_magnitude(tmp_path, monkeypatch, scale, worst):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    synthetic_readback(tmp_path, scale)
+    found = figures.readback_figures(tmp_path)
+    assert found["error_pct"] == pytest.approx(worst, abs=0.01)
+
+
+def test_readback_refuses_a_missing_injection(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    synthetic_readback(tmp_path, {})
+    data = figures.load(tmp_path / "readback.dat")
+    data["v(xdut.steer)"][data["time"] > 130e-6] = 0.0
+    write_columns(tmp_path / "readback.dat", data)
+    with pytest.raises(MeasureError):
+        figures.readback_figures(tmp_path)
