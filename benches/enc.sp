@@ -1,6 +1,7 @@
 MINTRA channel equivalent noise charge from .noise at the shaper output
 
 .include $ROOT/netlist/mintra_channel.spice
+.include $ROOT/netlist/mintra_sequencer_idle.spice
 
 .param q600=600 tq=20n echarge=1.602177e-19
 
@@ -62,9 +63,7 @@ wrdata enc_feedback.dat onoise.m.xdut.xcsa.xmf.msky130_fd_pr__nfet_01v8
 wrdata enc_rd.dat onoise_r.xdut.xshaper.xrd.rbody onoise_r.xdut.xshaper.xrd.rhead
 wrdata enc_reference.dat onoise.m.xdut.xshaper.xmr1.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xshaper.xmr2.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xshaper.xmr3.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xshaper.xmr4.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xshaper.xmr5.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xshaper.xmr6.msky130_fd_pr__pfet_01v8 onoise.m.xdut.xshaper.xmrt.msky130_fd_pr__pfet_01v8 onoise.m.xdut.xshaper.xmpr.msky130_fd_pr__pfet_01v8
 
-* The co-simulated sequencer can't start a second analysis, so in this transient its
-* outputs sit at half supply. The blocks that they reach are unbiased or off in
-* normal mode, and the gain matched a transient-only run within 0.1% at tt.
+* Measure the gain per electron on the same circuit
 setplot const
 save v(xdut.shaper)
 tran 10n 20u 0 100n

@@ -1,6 +1,7 @@
 MINTRA test charge read back against detector-model charges of 600, 6,000 and 27,000 e-
 
 .include $ROOT/netlist/mintra_channel.spice
+.include $ROOT/netlist/mintra_sequencer_cosim.spice
 
 .param tq=20n echarge=1.602177e-19
 * Tester's current for a charge Q: ICAL = Q (Cramp + Cinj) / (Cinj T), T = 200 ns
@@ -26,17 +27,18 @@ vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0 20u 0 20.005u {vdd
 + 60u 0 60.005u {vdd} 61u {vdd} 61.005u 0)
 rrst rst_source rst 100
 
-* Test mode from 70 us: one-injection bursts of 27,000, then 600, then 6,000 e-
-* The clock is a smooth square (edges near 3 ns) with no breakpoints, which keeps
-* the transient from restarting its time step at every clock edge
-bclk clk_source 0 V = (time > 70u) ? 0.5*vdd*(1 + tanh(6*sin(2*pi*10meg*(time-70u)))) : 0
+* Test mode from 70 us: one-injection bursts of 27,000, then 600, then 6,000 e-, each
+* started once the previous burst's 15 us wait is over
+* The clock runs from 79 us only, because each of its cycles costs the transient
+* about 20 time steps
+vclk clk_source 0 pulse(0 {vdd} 79u 2n 2n 48n 100n)
 rclk clk_source clk 100
 vrstn rstn_source 0 pwl(0 0 0.5u 0 0.505u {vdd})
 rrstn rstn_source rst_n 100
 vten ten_source 0 pwl(0 0 70u 0 70.005u {vdd})
 rten ten_source test_en 100
-vstart start_source 0 pwl(0 0 80u 0 80.005u {vdd} 81u {vdd} 81.005u 0 110u 0 110.005u {vdd} 111u {vdd} 111.005u 0
-+ 140u 0 140.005u {vdd} 141u {vdd} 141.005u 0)
+vstart start_source 0 pwl(0 0 80u 0 80.005u {vdd} 81u {vdd} 81.005u 0 106u 0 106.005u {vdd} 107u {vdd} 107.005u 0
++ 132u 0 132.005u {vdd} 133u {vdd} 133.005u 0)
 rstart start_source start 100
 rinj0 inj0 0 100
 vinj1 inj1_source 0 {vdd}
@@ -53,7 +55,7 @@ vsel sel_source 0 {vdd}
 rsel sel_source sel_in 100
 * The tester forces ICAL from its own supply; it changes only between injections
 vtester tester 0 {vdd}
-iical tester ical pwl(0 0 75u 0 75.1u {ical27k} 105u {ical27k} 105.1u {ical600} 135u {ical600} 135.1u {ical6k})
+iical tester ical pwl(0 0 75u 0 75.1u {ical27k} 100u {ical27k} 100.1u {ical600} 126u {ical600} 126.1u {ical6k})
 
 * Loads: ADC on PEAK, tester on TOUT, logic on the flags
 cpeak peak 0 1p
@@ -71,7 +73,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.shaper) v(peak) v(xdut.steer) v(held)
-tran 10n 170u 0 100n
+tran 10n 141u 0 100n
 wrdata readback.dat v(xdut.shaper) v(peak) v(xdut.steer) v(held)
 .endc
 .end

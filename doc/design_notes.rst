@@ -69,13 +69,33 @@ REF moved with the signal
    The first stage's gain resistor and Rd return their signal current to REF. With
    a 34 kOhm gain resistor and a 2 uA buffer tail, REF rang by 23 mV on each
    full-scale edge, and the shaped pulse compressed by 1.8%. The gain resistors are
-   now 1 MOhm and 77 kOhm, the buffer's tail is 3 uA, and the series resistor
+   now 1 MOhm and 71 kOhm, the buffer's tail is 3 uA, and the series resistor
    before Cd slows the edge.
 
 First-stage 1/f noise
    The first stage sees no high-pass of its own, so its input noise reaches the
-   output with a gain of 28 from the baseline holder's corner up. Its NMOS mirror
+   output with a gain of 30 from the baseline holder's corner up. Its NMOS mirror
    is now 4 um by 20 um, and its lvt input pair 40 um by 2 um.
+
+Test mode
+---------
+
+Ramp rested at 0 V in the channel
+   The injector holds its ramp at the level of its bias diode in normal mode. With
+   its bias current switched off outside test mode, that level was 0 V, so the first
+   injection of a burst found the ramp at ground and delivered a fifth of its
+   charge; the injector's own bench had hidden this with a return pulse before the
+   first injection. The bias block now feeds the injector's 1 uA at all times
+   (1.8 uW), and the injector switches its own currents with TEN.
+
+Stretcher held after a reset that ended with DISC high
+   In the channel the stretcher went to hold about 1.4 us after a reset that ended
+   while DISC was still high, with no new DISC edge. ngspice retried a time step
+   across the falling edge of DISC from a rejected solution, in which the arming
+   latches had flipped; their nodes hold only a few fF, so the step control did not
+   see it. The arming logic now waits for DISC to have been low for about 0.4 us,
+   and the hold waits for the stop flag to have been high for about 0.15 us, each
+   with a current-starved timer on a 50 fF MIM capacitor.
 
 Kit models
 ----------
@@ -97,11 +117,10 @@ Co-simulation runs once
    ngspice session: after `reset` or a second analysis it prints "This VVP
    simulation has already run and can not be reused", and its outputs sit at half
    supply. The threshold search therefore uses a charge staircase inside one
-   transient instead of a bisection with `alterparam` and `reset`, and the enc
-   bench runs its `.noise` first. The transient that gives the enc bench its gain
-   runs second, with the sequencer's outputs at half supply; every block that they
-   reach is unbiased in normal mode, and the gain matched a transient-only run
-   within 0.1% at tt.
+   transient instead of a bisection with `alterparam` and `reset`. The enc bench,
+   which needs a `.noise` and a transient, includes the idle wrapper of the
+   sequencer instead: the same kit buffers, with their inputs low as the reset
+   sequencer holds them in normal mode.
 
 Clock edges set the time step
    A pulse clock with 2 ns edges put about 22 time points into every 100 ns cycle,

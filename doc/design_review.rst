@@ -40,7 +40,7 @@ First review of the plan
        step and clips or slews.
      - serious
      - The first stage carries the first low-pass pole (Rf1 Cf1) and its output
-       swings 0.47 V at 1.62 V. A 10 kOhm resistor in series with Cd keeps the
+       swings about 0.5 V at 1.62 V. A 10 kOhm resistor in series with Cd keeps the
        preamplifier from slewing into it.
      - mc bench (compression_pct, row fs_unclipped) at tt, ss_cold and ff_hot;
        inl bench

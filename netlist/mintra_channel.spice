@@ -1,9 +1,7 @@
 * MINTRA channel
 
-.include $ROOT/netlist/mintra_sequencer_io.spice
-
-* Sequencer compiled for Icarus; build/rtl is made by make rtl
-.model mintra_sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mintra_sequencer.vvp"] delay=100p
+* A bench includes the sequencer's wrapper with this file: the co-simulated one
+* (mintra_sequencer_cosim.spice) or, for small-signal analyses, the idle one.
 
 .subckt mintra_channel VDD VSS IN VBL VTH ICAL RST CLK RST_N TEST_EN START
 + INJ_CYCLES0 INJ_CYCLES1 INJ_CYCLES2 INJ_CYCLES3 BURST0 BURST1 BURST2 BURST3 LOWRANGE_IN SEL_IN

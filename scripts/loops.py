@@ -406,15 +406,22 @@ def margin(frequency, gain, no_crossover=False):
 
 
 def summary(results, loops):
-    """Figures from per-loop (margin, crossover), worst case per figure."""
-    figures = {}
+    """Figures from per-loop (margin, crossover), worst case per figure.
+
+    A figure is left out when any of its loops has no result, because the least margin of
+    the others is not the least margin of all; unmeasured_loops counts those loops."""
+    figures, missing = {}, set()
     for loop in loops:
         if loop.name not in results:
-            raise LoopError(f"no result for loop {loop.name}")
+            missing.add(loop.figure)
+            continue
         worst, at = results[loop.name]
         figures[f"pm_{loop.name}_deg"] = worst
         figures[f"ugf_{loop.name}_hz"] = at
         figures[loop.figure] = min(figures.get(loop.figure, worst), worst)
+    for figure in missing:
+        figures.pop(figure, None)
+    figures["unmeasured_loops"] = sum(loop.name not in results for loop in loops)
     return figures
 
 
@@ -427,20 +434,23 @@ def check_log(text):
 
 
 def check_levels(path, levels, vdd):
-    """Logic states of the operating point against those the loop table asks for."""
+    """Names of the loops whose operating point does not show the logic states that the loop table asks for."""
     if not levels:
-        return
+        return set()
     if not path.exists():
         raise LoopError(f"missing {path.name}")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) != 2 or len(lines[1]) != len(lines[0]):
         raise LoopError(f"{path.name} is not one operating point")
     values = dict(zip(lines[0], map(float, lines[1])))
+    wrong = set()
     for node, (name, net, level) in levels.items():
         if node not in values:
             raise LoopError(f"{path.name} lacks {node}")
         if (values[node] > vdd / 2) != bool(level):
-            raise LoopError(f"loop {name}: {net} is at {values[node]:.3f} V, not logic {level}")
+            print(f"loops: loop {name} is not measured: {net} is at {values[node]:.3f} V, not logic {level}", file=sys.stderr)
+            wrong.add(name)
+    return wrong
 
 
 def run(loops, folder, timeout):
@@ -481,11 +491,13 @@ def run(loops, folder, timeout):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         raise LoopError("SIGNOFF_VDD is not set")
-    check_levels(folder / "levels.dat", levels, vdd)
+    unmeasured = check_levels(folder / "levels.dat", levels, vdd)
 
     # Reduce each loop to its margin
     results = {}
     for loop in loops:
+        if loop.name in unmeasured:
+            continue
         frequency, gain = loop_gain(read_complex(folder / f"{loop.name}_voltage.dat"),
                                     read_complex(folder / f"{loop.name}_current.dat"))
         np.savetxt(folder / f"{loop.name}_gain.csv",

@@ -17,7 +17,8 @@ COMBINED = "sky130A/libs.tech/combined"
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VDD_RANGE = (1.62, 1.98)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?\d[\d.]*(?:e[-+]?\d+)?|-?nan|-?inf)\s*$", re.I)
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|could not find", re.I)
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|could not find|"
+                   r"message: .*(failed to|cannot open|mismatched)|already run and can not be reused", re.I)
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
 
 

@@ -206,9 +206,20 @@ def test_levels_of_the_operating_point(tmp_path):
     path = tmp_path / "levels.dat"
     path.write_text(" v(a) v(x.hold) v(x.charge)\n 0.1 0.02 1.79\n")
     levels = {"v(x.hold)": ("track", "HOLD", 0), "v(x.charge)": ("track", "CHARGE", 1)}
-    loops.check_levels(path, levels, 1.8)
-    with pytest.raises(LoopError, match="HOLD"):
-        loops.check_levels(path, {"v(x.hold)": ("track", "HOLD", 1)}, 1.8)
+    assert loops.check_levels(path, levels, 1.8) == set()
+    assert loops.check_levels(path, {"v(x.hold)": ("track", "HOLD", 1)}, 1.8) == {"track"}
+    with pytest.raises(LoopError, match="lacks"):
+        loops.check_levels(path, {"v(x.armed)": ("track", "ARMED", 0)}, 1.8)
+
+
+def test_a_figure_with_an_unmeasured_loop_is_left_out():
+    table = (loops.Loop("a", "cell", "N", ("X1.g",), "normal", figure="first"),
+             loops.Loop("b", "cell", "N", ("X1.g",), "normal", figure="second"),
+             loops.Loop("c", "cell", "N", ("X1.g",), "normal", figure="second"))
+    found = loops.summary({"a": (70.0, 1e6), "b": (50.0, 2e6)}, table)
+    assert found["first"] == 70.0
+    assert "second" not in found
+    assert found["unmeasured_loops"] == 1
 
 
 # Ideal-element loop through ngspice

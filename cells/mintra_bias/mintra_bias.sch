@@ -130,11 +130,11 @@ C {sky130_fd_pr/pfet_01v8.sym} 500 580 0 0 {name=MO5 W=4 L=4 nf=1 mult=1 model=p
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 610 0 1 {name=l52 lab=DINJ}
+C {devices/lab_pin.sym} 520 610 0 1 {name=l52 lab=IB_INJ}
 C {devices/lab_pin.sym} 480 580 0 0 {name=l53 lab=VBP}
 C {devices/lab_pin.sym} 520 550 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 520 580 0 1 {name=l55 lab=VDD}
-T {1 uA output, test mode only} 560 620 0 0 0.2 0.2 {}
+T {1 uA output, always on: the injector's ramp rests at its diode level} 560 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 580 0 0 {name=MO6 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -144,66 +144,48 @@ C {devices/lab_pin.sym} 880 580 0 0 {name=l57 lab=VBP}
 C {devices/lab_pin.sym} 920 550 0 1 {name=l58 lab=VDD}
 C {devices/lab_pin.sym} 920 580 0 1 {name=l59 lab=VDD}
 T {1 uA output, test mode only} 960 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 580 0 0 {name=MG5 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1300 580 0 0 {name=MG6 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 610 0 1 {name=l60 lab=IB_INJ}
+C {devices/lab_pin.sym} 1320 610 0 1 {name=l60 lab=IB_TB}
 C {devices/lab_pin.sym} 1280 580 0 0 {name=l61 lab=TENB}
-C {devices/lab_pin.sym} 1320 550 0 1 {name=l62 lab=DINJ}
+C {devices/lab_pin.sym} 1320 550 0 1 {name=l62 lab=DTB}
 C {devices/lab_pin.sym} 1320 580 0 1 {name=l63 lab=VDD}
 T {test-mode switch} 1360 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 740 0 0 {name=MG6 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 100 740 0 0 {name=MK6 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 770 0 1 {name=l64 lab=IB_TB}
-C {devices/lab_pin.sym} 80 740 0 0 {name=l65 lab=TENB}
-C {devices/lab_pin.sym} 120 710 0 1 {name=l66 lab=DTB}
+C {devices/lab_pin.sym} 120 770 0 1 {name=l64 lab=DTB}
+C {devices/lab_pin.sym} 80 740 0 0 {name=l65 lab=TEN}
+C {devices/lab_pin.sym} 120 710 0 1 {name=l66 lab=VDD}
 C {devices/lab_pin.sym} 120 740 0 1 {name=l67 lab=VDD}
-T {test-mode switch} 160 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 740 0 0 {name=MK5 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {holds the idle mirror's drain at VDD, so no node floats in normal mode} 160 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 740 0 0 {name=MI1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 770 0 1 {name=l68 lab=DINJ}
+C {devices/lab_pin.sym} 520 770 0 1 {name=l68 lab=TENB}
 C {devices/lab_pin.sym} 480 740 0 0 {name=l69 lab=TEN}
 C {devices/lab_pin.sym} 520 710 0 1 {name=l70 lab=VDD}
 C {devices/lab_pin.sym} 520 740 0 1 {name=l71 lab=VDD}
-T {holds the idle mirror's drain at VDD, so no node floats in normal mode} 560 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 740 0 0 {name=MK6 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {inverter, logic size} 560 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 740 0 0 {name=MI2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 770 0 1 {name=l72 lab=DTB}
+C {devices/lab_pin.sym} 920 710 0 1 {name=l72 lab=TENB}
 C {devices/lab_pin.sym} 880 740 0 0 {name=l73 lab=TEN}
-C {devices/lab_pin.sym} 920 710 0 1 {name=l74 lab=VDD}
-C {devices/lab_pin.sym} 920 740 0 1 {name=l75 lab=VDD}
-T {holds the idle mirror's drain at VDD} 960 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 740 0 0 {name=MI1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 770 0 1 {name=l76 lab=TENB}
-C {devices/lab_pin.sym} 1280 740 0 0 {name=l77 lab=TEN}
-C {devices/lab_pin.sym} 1320 710 0 1 {name=l78 lab=VDD}
-C {devices/lab_pin.sym} 1320 740 0 1 {name=l79 lab=VDD}
-T {inverter, logic size} 1360 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 900 0 0 {name=MI2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 870 0 1 {name=l80 lab=TENB}
-C {devices/lab_pin.sym} 80 900 0 0 {name=l81 lab=TEN}
-C {devices/lab_pin.sym} 120 930 0 1 {name=l82 lab=VSS}
-C {devices/lab_pin.sym} 120 900 0 1 {name=l83 lab=VSS}
-T {inverter, logic size} 160 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 900 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 500 870 0 1 {name=l84 lab=VBP}
-C {devices/lab_pin.sym} 500 930 0 1 {name=l85 lab=VSS}
-T {estimated wire load} 560 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 900 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 870 0 1 {name=l86 lab=VBN}
-C {devices/lab_pin.sym} 900 930 0 1 {name=l87 lab=VSS}
-T {estimated wire load} 960 940 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 770 0 1 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} 920 740 0 1 {name=l75 lab=VSS}
+T {inverter, logic size} 960 780 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 740 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1300 710 0 1 {name=l76 lab=VBP}
+C {devices/lab_pin.sym} 1300 770 0 1 {name=l77 lab=VSS}
+T {estimated wire load} 1360 780 0 0 0.2 0.2 {}
+C {devices/capa.sym} 100 900 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 100 870 0 1 {name=l78 lab=VBN}
+C {devices/lab_pin.sym} 100 930 0 1 {name=l79 lab=VSS}
+T {estimated wire load} 160 940 0 0 0.2 0.2 {}
 T {Beta-multiplier current reference with start-up and mirrored outputs} -200 -100 0 0 0.3 0.3 {}

@@ -11,7 +11,8 @@ C {devices/ipin.sym} -200 120 0 0 {name=p4 lab=INP}
 C {devices/ipin.sym} -200 160 0 0 {name=p5 lab=INN}
 C {devices/opin.sym} -200 200 0 0 {name=p6 lab=OUT}
 T {mintra_discrim: hysteretic discriminator} -200 280 0 0 0.3 0.3 {}
-T {Fires at INN. While firing, MH sinks about 90 nA from X, which moves the release level 2 mV lower.} -200 320 0 0 0.3 0.3 {}
+T {Fires at INN. While firing, MH sinks about 55 nA from X, which moves the release level 2 mV lower.} -200 320 0 0 0.3 0.3 {}
+T {Input load below 1 pF at the 0.25 V baseline, most of it gate area kept for offset.} -200 360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MB0 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -48,7 +49,7 @@ C {devices/lab_pin.sym} 1740 100 0 0 {name=l14 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1780 130 0 1 {name=l15 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1780 100 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {tail 5 uA: pair gm sets delay and offset} 1830 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=M1 W=240 L=3 nf=24 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 320 0 0 {name=M1 W=40 L=6 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -56,8 +57,8 @@ C {devices/lab_pin.sym} 220 290 0 1 {name=l17 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 180 320 0 0 {name=l18 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 220 350 0 1 {name=l19 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 220 320 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {large area: offset well under 0.6 mV} 270 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 320 0 0 {name=M2 W=240 L=3 nf=24 mult=1 model=pfet_01v8 spiceprefix=X
+T {240 um2 for 0.4 mV offset, narrow W: small Miller load, well on VDD (on TAIL it added 0.5 pF)} 270 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 320 0 0 {name=M2 W=40 L=6 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -65,7 +66,7 @@ C {devices/lab_pin.sym} 740 290 0 1 {name=l21 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 700 320 0 0 {name=l22 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 740 350 0 1 {name=l23 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 740 320 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {large area: offset well under 0.6 mV} 790 260 0 0 0.2 0.2 {}
+T {matched to M1} 790 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 320 0 0 {name=M3A W=4 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -106,7 +107,7 @@ C {sky130_fd_pr/res_high_po.sym} 1240 540 0 0 {name=RX1 W=0.35 L=100 model=res_h
 C {devices/lab_pin.sym} 1240 510 0 1 {name=l41 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1240 570 0 1 {name=l42 sig_type=std_logic lab=XR1}
 C {devices/lab_pin.sym} 1220 540 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {20 x 100 kOhm from X to DB: stage 1 gain about 25, X stays off the rails} 1310 480 0 0 0.2 0.2 {}
+T {10 x 100 kOhm from X to DB: stage 1 gain about 15, so X moves fast and the Miller load on INP stays small} 1310 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1760 540 0 0 {name=RX2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1760 510 0 1 {name=l44 sig_type=std_logic lab=XR1}
 C {devices/lab_pin.sym} 1760 570 0 1 {name=l45 sig_type=std_logic lab=XR2}
@@ -149,193 +150,143 @@ C {devices/lab_pin.sym} 1220 980 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {segment of RX1} 1310 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1760 980 0 0 {name=RX10 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1760 950 0 1 {name=l68 sig_type=std_logic lab=XR9}
-C {devices/lab_pin.sym} 1760 1010 0 1 {name=l69 sig_type=std_logic lab=XR10}
+C {devices/lab_pin.sym} 1760 1010 0 1 {name=l69 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1740 980 0 0 {name=l70 sig_type=std_logic lab=VSS}
 T {segment of RX1} 1830 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=RX11 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 1170 0 1 {name=l71 sig_type=std_logic lab=XR10}
-C {devices/lab_pin.sym} 200 1230 0 1 {name=l72 sig_type=std_logic lab=XR11}
-C {devices/lab_pin.sym} 180 1200 0 0 {name=l73 sig_type=std_logic lab=VSS}
-T {segment of RX1} 270 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 1200 0 0 {name=RX12 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 1170 0 1 {name=l74 sig_type=std_logic lab=XR11}
-C {devices/lab_pin.sym} 720 1230 0 1 {name=l75 sig_type=std_logic lab=XR12}
-C {devices/lab_pin.sym} 700 1200 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {segment of RX1} 790 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1240 1200 0 0 {name=RX13 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1240 1170 0 1 {name=l77 sig_type=std_logic lab=XR12}
-C {devices/lab_pin.sym} 1240 1230 0 1 {name=l78 sig_type=std_logic lab=XR13}
-C {devices/lab_pin.sym} 1220 1200 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {segment of RX1} 1310 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1760 1200 0 0 {name=RX14 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1760 1170 0 1 {name=l80 sig_type=std_logic lab=XR13}
-C {devices/lab_pin.sym} 1760 1230 0 1 {name=l81 sig_type=std_logic lab=XR14}
-C {devices/lab_pin.sym} 1740 1200 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {segment of RX1} 1830 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1420 0 0 {name=RX15 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 1390 0 1 {name=l83 sig_type=std_logic lab=XR14}
-C {devices/lab_pin.sym} 200 1450 0 1 {name=l84 sig_type=std_logic lab=XR15}
-C {devices/lab_pin.sym} 180 1420 0 0 {name=l85 sig_type=std_logic lab=VSS}
-T {segment of RX1} 270 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 1420 0 0 {name=RX16 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 1390 0 1 {name=l86 sig_type=std_logic lab=XR15}
-C {devices/lab_pin.sym} 720 1450 0 1 {name=l87 sig_type=std_logic lab=XR16}
-C {devices/lab_pin.sym} 700 1420 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {segment of RX1} 790 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1240 1420 0 0 {name=RX17 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1240 1390 0 1 {name=l89 sig_type=std_logic lab=XR16}
-C {devices/lab_pin.sym} 1240 1450 0 1 {name=l90 sig_type=std_logic lab=XR17}
-C {devices/lab_pin.sym} 1220 1420 0 0 {name=l91 sig_type=std_logic lab=VSS}
-T {segment of RX1} 1310 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1760 1420 0 0 {name=RX18 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1760 1390 0 1 {name=l92 sig_type=std_logic lab=XR17}
-C {devices/lab_pin.sym} 1760 1450 0 1 {name=l93 sig_type=std_logic lab=XR18}
-C {devices/lab_pin.sym} 1740 1420 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {segment of RX1} 1830 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1640 0 0 {name=RX19 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 1610 0 1 {name=l95 sig_type=std_logic lab=XR18}
-C {devices/lab_pin.sym} 200 1670 0 1 {name=l96 sig_type=std_logic lab=XR19}
-C {devices/lab_pin.sym} 180 1640 0 0 {name=l97 sig_type=std_logic lab=VSS}
-T {segment of RX1} 270 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 1640 0 0 {name=RX20 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 1610 0 1 {name=l98 sig_type=std_logic lab=XR19}
-C {devices/lab_pin.sym} 720 1670 0 1 {name=l99 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 700 1640 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {segment of RX1} 790 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 1640 0 0 {name=MT2 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=MT2 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1260 1610 0 1 {name=l101 sig_type=std_logic lab=TAIL2}
-C {devices/lab_pin.sym} 1220 1640 0 0 {name=l102 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 1260 1670 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1260 1640 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {stage 2 tail, 0.5 uA} 1310 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 1640 0 0 {name=M6 W=6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 220 1170 0 1 {name=l71 sig_type=std_logic lab=TAIL2}
+C {devices/lab_pin.sym} 180 1200 0 0 {name=l72 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 220 1230 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1200 0 1 {name=l74 sig_type=std_logic lab=VSS}
+T {stage 2 tail 1 uA: Y slews in time for pulses 0.5 mV over INN} 270 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1200 0 0 {name=M6 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1780 1610 0 1 {name=l105 sig_type=std_logic lab=PL}
-C {devices/lab_pin.sym} 1740 1640 0 0 {name=l106 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1780 1670 0 1 {name=l107 sig_type=std_logic lab=TAIL2}
-C {devices/lab_pin.sym} 1780 1640 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {offset divided by stage 1 gain} 1830 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1860 0 0 {name=M7 W=6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 740 1170 0 1 {name=l75 sig_type=std_logic lab=PL}
+C {devices/lab_pin.sym} 700 1200 0 0 {name=l76 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 740 1230 0 1 {name=l77 sig_type=std_logic lab=TAIL2}
+C {devices/lab_pin.sym} 740 1200 0 1 {name=l78 sig_type=std_logic lab=VSS}
+T {long L: less systematic trip from Y and PL drain levels, offset divided by stage 1 gain} 790 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1200 0 0 {name=M7 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 1830 0 1 {name=l109 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 180 1860 0 0 {name=l110 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 220 1890 0 1 {name=l111 sig_type=std_logic lab=TAIL2}
-C {devices/lab_pin.sym} 220 1860 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {offset divided by stage 1 gain} 270 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1860 0 0 {name=M8 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1260 1170 0 1 {name=l79 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l80 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 1260 1230 0 1 {name=l81 sig_type=std_logic lab=TAIL2}
+C {devices/lab_pin.sym} 1260 1200 0 1 {name=l82 sig_type=std_logic lab=VSS}
+T {long L: less systematic trip from Y and PL drain levels, offset divided by stage 1 gain} 1310 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 1200 0 0 {name=M8 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 740 1830 0 1 {name=l113 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 700 1860 0 0 {name=l114 sig_type=std_logic lab=PL}
-C {devices/lab_pin.sym} 740 1890 0 1 {name=l115 sig_type=std_logic lab=PL}
-C {devices/lab_pin.sym} 740 1860 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {mirror load, long L for matching} 790 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 1860 0 0 {name=M9 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1780 1170 0 1 {name=l83 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1740 1200 0 0 {name=l84 sig_type=std_logic lab=PL}
+C {devices/lab_pin.sym} 1780 1230 0 1 {name=l85 sig_type=std_logic lab=PL}
+C {devices/lab_pin.sym} 1780 1200 0 1 {name=l86 sig_type=std_logic lab=VDD}
+T {mirror load, long L for matching} 1830 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1420 0 0 {name=M9 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1260 1830 0 1 {name=l117 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 1860 0 0 {name=l118 sig_type=std_logic lab=PL}
-C {devices/lab_pin.sym} 1260 1890 0 1 {name=l119 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 1260 1860 0 1 {name=l120 sig_type=std_logic lab=VDD}
-T {mirror load, long L for matching} 1310 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 1860 0 0 {name=MH W=0.42 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 220 1390 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 1420 0 0 {name=l88 sig_type=std_logic lab=PL}
+C {devices/lab_pin.sym} 220 1450 0 1 {name=l89 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 220 1420 0 1 {name=l90 sig_type=std_logic lab=VDD}
+T {mirror load, long L for matching} 270 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1420 0 0 {name=MH W=0.42 L=7.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1780 1830 0 1 {name=l121 sig_type=std_logic lab=HN}
-C {devices/lab_pin.sym} 1740 1860 0 0 {name=l122 sig_type=std_logic lab=IB}
-C {devices/lab_pin.sym} 1780 1890 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1780 1860 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {about 90 nA: 2 mV times pair gm} 1830 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2080 0 0 {name=MHS W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 740 1390 0 1 {name=l91 sig_type=std_logic lab=HN}
+C {devices/lab_pin.sym} 700 1420 0 0 {name=l92 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 740 1450 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 1420 0 1 {name=l94 sig_type=std_logic lab=VSS}
+T {about 55 nA: 2 mV times pair gm} 790 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1420 0 0 {name=MHS W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 2050 0 1 {name=l125 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 180 2080 0 0 {name=l126 sig_type=std_logic lab=FIRE}
-C {devices/lab_pin.sym} 220 2110 0 1 {name=l127 sig_type=std_logic lab=HN}
-C {devices/lab_pin.sym} 220 2080 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {switch: on only while firing} 270 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2080 0 0 {name=MI1N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1260 1390 0 1 {name=l95 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1220 1420 0 0 {name=l96 sig_type=std_logic lab=FIRE}
+C {devices/lab_pin.sym} 1260 1450 0 1 {name=l97 sig_type=std_logic lab=HN}
+C {devices/lab_pin.sym} 1260 1420 0 1 {name=l98 sig_type=std_logic lab=VSS}
+T {switch: on only while firing} 1310 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 1420 0 0 {name=MI1N W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 740 2050 0 1 {name=l129 sig_type=std_logic lab=FIRE}
-C {devices/lab_pin.sym} 700 2080 0 0 {name=l130 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 740 2110 0 1 {name=l131 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 2080 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {long L: less crowbar on slow Y edge} 790 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 2080 0 0 {name=MI1P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1780 1390 0 1 {name=l99 sig_type=std_logic lab=FIRE}
+C {devices/lab_pin.sym} 1740 1420 0 0 {name=l100 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1780 1450 0 1 {name=l101 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 1420 0 1 {name=l102 sig_type=std_logic lab=VSS}
+T {long L: less crowbar on slow Y edge} 1830 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1640 0 0 {name=MI1P W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1260 2050 0 1 {name=l133 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 2080 0 0 {name=l134 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 1260 2110 0 1 {name=l135 sig_type=std_logic lab=FIRE}
-C {devices/lab_pin.sym} 1260 2080 0 1 {name=l136 sig_type=std_logic lab=VDD}
-T {long L: less crowbar on slow Y edge} 1310 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 2080 0 0 {name=MI2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 220 1610 0 1 {name=l103 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 1640 0 0 {name=l104 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 220 1670 0 1 {name=l105 sig_type=std_logic lab=FIRE}
+C {devices/lab_pin.sym} 220 1640 0 1 {name=l106 sig_type=std_logic lab=VDD}
+T {long L: less crowbar on slow Y edge} 270 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1640 0 0 {name=MI2N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1780 2050 0 1 {name=l137 sig_type=std_logic lab=FIREB}
-C {devices/lab_pin.sym} 1740 2080 0 0 {name=l138 sig_type=std_logic lab=FIRE}
-C {devices/lab_pin.sym} 1780 2110 0 1 {name=l139 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1780 2080 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {minimum size} 1830 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2300 0 0 {name=MI2P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 740 1610 0 1 {name=l107 sig_type=std_logic lab=FIREB}
+C {devices/lab_pin.sym} 700 1640 0 0 {name=l108 sig_type=std_logic lab=FIRE}
+C {devices/lab_pin.sym} 740 1670 0 1 {name=l109 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 1640 0 1 {name=l110 sig_type=std_logic lab=VSS}
+T {minimum size} 790 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 1640 0 0 {name=MI2P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 2270 0 1 {name=l141 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 2300 0 0 {name=l142 sig_type=std_logic lab=FIRE}
-C {devices/lab_pin.sym} 220 2330 0 1 {name=l143 sig_type=std_logic lab=FIREB}
-C {devices/lab_pin.sym} 220 2300 0 1 {name=l144 sig_type=std_logic lab=VDD}
-T {minimum size} 270 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2300 0 0 {name=MI3N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1260 1610 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 1640 0 0 {name=l112 sig_type=std_logic lab=FIRE}
+C {devices/lab_pin.sym} 1260 1670 0 1 {name=l113 sig_type=std_logic lab=FIREB}
+C {devices/lab_pin.sym} 1260 1640 0 1 {name=l114 sig_type=std_logic lab=VDD}
+T {minimum size} 1310 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 1640 0 0 {name=MI3N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 740 2270 0 1 {name=l145 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 700 2300 0 0 {name=l146 sig_type=std_logic lab=FIREB}
-C {devices/lab_pin.sym} 740 2330 0 1 {name=l147 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 2300 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {drives flop, gate and wire} 790 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 2300 0 0 {name=MI3P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1780 1610 0 1 {name=l115 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1740 1640 0 0 {name=l116 sig_type=std_logic lab=FIREB}
+C {devices/lab_pin.sym} 1780 1670 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 1640 0 1 {name=l118 sig_type=std_logic lab=VSS}
+T {drives flop, gate and wire} 1830 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1860 0 0 {name=MI3P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1260 2270 0 1 {name=l149 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 2300 0 0 {name=l150 sig_type=std_logic lab=FIREB}
-C {devices/lab_pin.sym} 1260 2330 0 1 {name=l151 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1260 2300 0 1 {name=l152 sig_type=std_logic lab=VDD}
-T {drives flop, gate and wire} 1310 2240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1760 2300 0 0 {name=CW0 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1760 2270 0 1 {name=l153 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1760 2330 0 1 {name=l154 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1830 2240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 2520 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 200 2490 0 1 {name=l155 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 200 2550 0 1 {name=l156 sig_type=std_logic lab=VSS}
-T {estimated wire load} 270 2460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 2520 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 720 2490 0 1 {name=l157 sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 720 2550 0 1 {name=l158 sig_type=std_logic lab=VSS}
-T {estimated wire load} 790 2460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1240 2520 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1240 2490 0 1 {name=l159 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1240 2550 0 1 {name=l160 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1310 2460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1760 2520 0 0 {name=CW4 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1760 2490 0 1 {name=l161 sig_type=std_logic lab=FIRE}
-C {devices/lab_pin.sym} 1760 2550 0 1 {name=l162 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1830 2460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 1830 0 1 {name=l119 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 1860 0 0 {name=l120 sig_type=std_logic lab=FIREB}
+C {devices/lab_pin.sym} 220 1890 0 1 {name=l121 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 220 1860 0 1 {name=l122 sig_type=std_logic lab=VDD}
+T {drives flop, gate and wire} 270 1800 0 0 0.2 0.2 {}
+C {devices/capa.sym} 720 1860 0 0 {name=CW0 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 720 1830 0 1 {name=l123 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 720 1890 0 1 {name=l124 sig_type=std_logic lab=VSS}
+T {estimated wire load} 790 1800 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1240 1860 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1240 1830 0 1 {name=l125 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 1240 1890 0 1 {name=l126 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1310 1800 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1760 1860 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1760 1830 0 1 {name=l127 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1760 1890 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {estimated wire load} 1830 1800 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 2080 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 200 2050 0 1 {name=l129 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 200 2110 0 1 {name=l130 sig_type=std_logic lab=VSS}
+T {estimated wire load} 270 2020 0 0 0.2 0.2 {}
+C {devices/capa.sym} 720 2080 0 0 {name=CW4 m=1 value=5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 720 2050 0 1 {name=l131 sig_type=std_logic lab=FIRE}
+C {devices/lab_pin.sym} 720 2110 0 1 {name=l132 sig_type=std_logic lab=VSS}
+T {estimated wire load} 790 2020 0 0 0.2 0.2 {}

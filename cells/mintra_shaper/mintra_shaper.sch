@@ -250,11 +250,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1220 0 0 {name=CF1 model=cap_mim_m3_1 W=16
 C {devices/lab_pin.sym} 500 1190 0 1 {name=l108 lab=FB}
 C {devices/lab_pin.sym} 500 1250 0 1 {name=l109 lab=V1}
 T {Cf1 0.52 pF: Rf1 Cf1 = 0.52 us} 560 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 1220 0 0 {name=RG1 W=0.35 L=76.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 1220 0 0 {name=RG1 W=0.35 L=71 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1190 0 1 {name=l110 lab=FB}
 C {devices/lab_pin.sym} 900 1250 0 1 {name=l111 lab=REF}
 C {devices/lab_pin.sym} 880 1220 0 0 {name=l112 lab=VSS}
-T {Rg1 77 kOhm: gain 14 keeps 500 mV at high MIM} 960 1260 0 0 0.2 0.2 {}
+T {Rg1 71 kOhm: gain 15 keeps 500 mV at high MIM with the channel loads} 960 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1220 0 0 {name=MHB1 W=2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

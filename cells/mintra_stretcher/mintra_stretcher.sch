@@ -464,8 +464,8 @@ C {devices/lab_pin.sym} 100 2500 0 0 {name=l182 lab=PB}
 C {devices/lab_pin.sym} 140 2470 0 1 {name=l183 lab=VDD}
 C {devices/lab_pin.sym} 140 2500 0 1 {name=l184 lab=VDD}
 T {about 0.1 uA from the p bias: ARM_IDLE rises
-at 2 V/us, so one time step never carries it
-across the threshold} 150 2545 0 0 0.2 0.2 {}
+at about 1.5 V/us, so one time step never
+carries it across the threshold} 150 2545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 2500 0 0 {name=MQS W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
