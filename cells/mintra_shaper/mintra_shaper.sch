@@ -300,185 +300,190 @@ C {devices/lab_pin.sym} 1280 1380 0 0 {name=l130 lab=HB3}
 C {devices/lab_pin.sym} 1320 1350 0 1 {name=l131 lab=VDD}
 C {devices/lab_pin.sym} 1320 1380 0 1 {name=l132 lab=VDD}
 T {0.4 nA tail limits the baseline step per pulse} 1360 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1540 0 0 {name=MH1 W=10 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/res_high_po.sym} 100 1540 0 0 {name=RHF W=0.35 L=995 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 1510 0 1 {name=l133 lab=OUT}
+C {devices/lab_pin.sym} 100 1570 0 1 {name=l134 lab=OUTF}
+C {devices/lab_pin.sym} 80 1540 0 0 {name=l135 lab=VSS}
+T {1 MOhm: keeps the holder pair's 7 pF gate off the shaper output} 160 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1540 0 0 {name=MH1 W=40 L=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 1570 0 1 {name=l133 lab=HD1}
-C {devices/lab_pin.sym} 80 1540 0 0 {name=l134 lab=VBL}
-C {devices/lab_pin.sym} 120 1510 0 1 {name=l135 lab=HT}
-C {devices/lab_pin.sym} 120 1540 0 1 {name=l136 lab=VDD}
-T {holder pair: 0.5 mV offset sigma} 160 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1540 0 0 {name=MH2 W=10 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 520 1570 0 1 {name=l136 lab=HD1}
+C {devices/lab_pin.sym} 480 1540 0 0 {name=l137 lab=VBL}
+C {devices/lab_pin.sym} 520 1510 0 1 {name=l138 lab=HT}
+C {devices/lab_pin.sym} 520 1540 0 1 {name=l139 lab=VDD}
+T {holder pair: its offset sets the baseline, 800 um2 for about 0.3 mV} 560 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1540 0 0 {name=MH2 W=40 L=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 1570 0 1 {name=l137 lab=VINT}
-C {devices/lab_pin.sym} 480 1540 0 0 {name=l138 lab=OUT}
-C {devices/lab_pin.sym} 520 1510 0 1 {name=l139 lab=HT}
-C {devices/lab_pin.sym} 520 1540 0 1 {name=l140 lab=VDD}
-T {holder pair} 560 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1540 0 0 {name=MH3 W=4 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 920 1570 0 1 {name=l140 lab=VINT}
+C {devices/lab_pin.sym} 880 1540 0 0 {name=l141 lab=OUTF}
+C {devices/lab_pin.sym} 920 1510 0 1 {name=l142 lab=HT}
+C {devices/lab_pin.sym} 920 1540 0 1 {name=l143 lab=VDD}
+T {holder pair} 960 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1540 0 0 {name=MH3 W=40 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 1510 0 1 {name=l141 lab=HD1}
-C {devices/lab_pin.sym} 880 1540 0 0 {name=l142 lab=HD1}
-C {devices/lab_pin.sym} 920 1570 0 1 {name=l143 lab=VSS}
-C {devices/lab_pin.sym} 920 1540 0 1 {name=l144 lab=VSS}
-T {holder mirror} 960 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1540 0 0 {name=MH4 W=4 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1320 1510 0 1 {name=l144 lab=HD1}
+C {devices/lab_pin.sym} 1280 1540 0 0 {name=l145 lab=HD1}
+C {devices/lab_pin.sym} 1320 1570 0 1 {name=l146 lab=VSS}
+C {devices/lab_pin.sym} 1320 1540 0 1 {name=l147 lab=VSS}
+T {holder mirror: its offset refers to the input one to one in weak inversion} 1360 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1700 0 0 {name=MH4 W=40 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 1510 0 1 {name=l145 lab=VINT}
-C {devices/lab_pin.sym} 1280 1540 0 0 {name=l146 lab=HD1}
-C {devices/lab_pin.sym} 1320 1570 0 1 {name=l147 lab=VSS}
-C {devices/lab_pin.sym} 1320 1540 0 1 {name=l148 lab=VSS}
-T {holder mirror} 1360 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1700 0 0 {name=MCH1 W=20 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 120 1670 0 1 {name=l148 lab=VINT}
+C {devices/lab_pin.sym} 80 1700 0 0 {name=l149 lab=HD1}
+C {devices/lab_pin.sym} 120 1730 0 1 {name=l150 lab=VSS}
+C {devices/lab_pin.sym} 120 1700 0 1 {name=l151 lab=VSS}
+T {holder mirror} 160 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1700 0 0 {name=MCH1 W=20 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 1670 0 1 {name=l149 lab=VSS}
-C {devices/lab_pin.sym} 80 1700 0 0 {name=l150 lab=VINT}
-C {devices/lab_pin.sym} 120 1730 0 1 {name=l151 lab=VSS}
-C {devices/lab_pin.sym} 120 1700 0 1 {name=l152 lab=VSS}
-T {integrating capacitor, MOS} 160 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1700 0 0 {name=MCH2 W=20 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 1670 0 1 {name=l153 lab=VSS}
-C {devices/lab_pin.sym} 480 1700 0 0 {name=l154 lab=VINT}
-C {devices/lab_pin.sym} 520 1730 0 1 {name=l155 lab=VSS}
-C {devices/lab_pin.sym} 520 1700 0 1 {name=l156 lab=VSS}
+C {devices/lab_pin.sym} 520 1670 0 1 {name=l152 lab=VSS}
+C {devices/lab_pin.sym} 480 1700 0 0 {name=l153 lab=VINT}
+C {devices/lab_pin.sym} 520 1730 0 1 {name=l154 lab=VSS}
+C {devices/lab_pin.sym} 520 1700 0 1 {name=l155 lab=VSS}
 T {integrating capacitor, MOS} 560 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 1700 0 0 {name=RS W=0.35 L=1493 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 1670 0 1 {name=l157 lab=VDD}
-C {devices/lab_pin.sym} 900 1730 0 1 {name=l158 lab=HS}
-C {devices/lab_pin.sym} 880 1700 0 0 {name=l159 lab=VSS}
-T {degeneration 1.5 MOhm: low noise and low loop gain} 960 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1700 0 0 {name=MHS W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 1700 0 0 {name=MCH2 W=20 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 1730 0 1 {name=l160 lab=FB}
-C {devices/lab_pin.sym} 1280 1700 0 0 {name=l161 lab=VINT}
-C {devices/lab_pin.sym} 1320 1670 0 1 {name=l162 lab=HS}
-C {devices/lab_pin.sym} 1320 1700 0 1 {name=l163 lab=VDD}
-T {level-shift current into FB; high Vt keeps VINT inside the holder range} 1360 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 1860 0 0 {name=RS1 W=0.35 L=667 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 1830 0 1 {name=l164 lab=V1}
-C {devices/lab_pin.sym} 100 1890 0 1 {name=l165 lab=SKA}
-C {devices/lab_pin.sym} 80 1860 0 0 {name=l166 lab=VSS}
-T {670 kOhm} 160 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 1860 0 0 {name=RS2 W=0.35 L=667 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 1830 0 1 {name=l167 lab=SKA}
-C {devices/lab_pin.sym} 500 1890 0 1 {name=l168 lab=SKP}
+C {devices/lab_pin.sym} 920 1670 0 1 {name=l156 lab=VSS}
+C {devices/lab_pin.sym} 880 1700 0 0 {name=l157 lab=VINT}
+C {devices/lab_pin.sym} 920 1730 0 1 {name=l158 lab=VSS}
+C {devices/lab_pin.sym} 920 1700 0 1 {name=l159 lab=VSS}
+T {integrating capacitor, MOS} 960 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 1700 0 0 {name=RS W=0.35 L=1493 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1300 1670 0 1 {name=l160 lab=VDD}
+C {devices/lab_pin.sym} 1300 1730 0 1 {name=l161 lab=HS}
+C {devices/lab_pin.sym} 1280 1700 0 0 {name=l162 lab=VSS}
+T {degeneration 1.5 MOhm: low noise and low loop gain} 1360 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1860 0 0 {name=MHS W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 1890 0 1 {name=l163 lab=FB}
+C {devices/lab_pin.sym} 80 1860 0 0 {name=l164 lab=VINT}
+C {devices/lab_pin.sym} 120 1830 0 1 {name=l165 lab=HS}
+C {devices/lab_pin.sym} 120 1860 0 1 {name=l166 lab=VDD}
+T {level-shift current into FB; high Vt keeps VINT inside the holder range} 160 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 1860 0 0 {name=RS1 W=0.35 L=667 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 500 1830 0 1 {name=l167 lab=V1}
+C {devices/lab_pin.sym} 500 1890 0 1 {name=l168 lab=SKA}
 C {devices/lab_pin.sym} 480 1860 0 0 {name=l169 lab=VSS}
 T {670 kOhm} 560 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1860 0 0 {name=CS1 model=cap_mim_m3_1 W=16.2 L=16.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 1860 0 0 {name=RS2 W=0.35 L=667 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1830 0 1 {name=l170 lab=SKA}
-C {devices/lab_pin.sym} 900 1890 0 1 {name=l171 lab=OUT}
-T {0.536 pF: Q = 0.5 at gain 2} 960 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1860 0 0 {name=CS2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1830 0 1 {name=l172 lab=SKP}
-C {devices/lab_pin.sym} 1300 1890 0 1 {name=l173 lab=VSS}
-T {1 pF} 1360 1900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2020 0 0 {name=MT2 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 900 1890 0 1 {name=l171 lab=SKP}
+C {devices/lab_pin.sym} 880 1860 0 0 {name=l172 lab=VSS}
+T {670 kOhm} 960 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1860 0 0 {name=CS1 model=cap_mim_m3_1 W=16.2 L=16.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1830 0 1 {name=l173 lab=SKA}
+C {devices/lab_pin.sym} 1300 1890 0 1 {name=l174 lab=OUT}
+T {0.536 pF: Q = 0.5 at gain 2} 1360 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2020 0 0 {name=CS2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 1990 0 1 {name=l175 lab=SKP}
+C {devices/lab_pin.sym} 100 2050 0 1 {name=l176 lab=VSS}
+T {1 pF} 160 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2020 0 0 {name=MT2 W=6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 2050 0 1 {name=l174 lab=T2}
-C {devices/lab_pin.sym} 80 2020 0 0 {name=l175 lab=VBP}
-C {devices/lab_pin.sym} 120 1990 0 1 {name=l176 lab=VDD}
-C {devices/lab_pin.sym} 120 2020 0 1 {name=l177 lab=VDD}
-T {tail 3 uA} 160 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2020 0 0 {name=M2A W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 520 2050 0 1 {name=l177 lab=T2}
+C {devices/lab_pin.sym} 480 2020 0 0 {name=l178 lab=VBP}
+C {devices/lab_pin.sym} 520 1990 0 1 {name=l179 lab=VDD}
+C {devices/lab_pin.sym} 520 2020 0 1 {name=l180 lab=VDD}
+T {tail 3 uA} 560 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2020 0 0 {name=M2A W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 2050 0 1 {name=l178 lab=D2A}
-C {devices/lab_pin.sym} 480 2020 0 0 {name=l179 lab=FB2}
-C {devices/lab_pin.sym} 520 1990 0 1 {name=l180 lab=T2}
-C {devices/lab_pin.sym} 520 2020 0 1 {name=l181 lab=VDD}
-T {input pair} 560 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2020 0 0 {name=M2B W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 2050 0 1 {name=l182 lab=D2B}
-C {devices/lab_pin.sym} 880 2020 0 0 {name=l183 lab=SKP}
-C {devices/lab_pin.sym} 920 1990 0 1 {name=l184 lab=T2}
-C {devices/lab_pin.sym} 920 2020 0 1 {name=l185 lab=VDD}
+C {devices/lab_pin.sym} 920 2050 0 1 {name=l181 lab=D2A}
+C {devices/lab_pin.sym} 880 2020 0 0 {name=l182 lab=FB2}
+C {devices/lab_pin.sym} 920 1990 0 1 {name=l183 lab=T2}
+C {devices/lab_pin.sym} 920 2020 0 1 {name=l184 lab=VDD}
 T {input pair} 960 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 2020 0 0 {name=M2C W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 2020 0 0 {name=M2B W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 1990 0 1 {name=l186 lab=D2A}
-C {devices/lab_pin.sym} 1280 2020 0 0 {name=l187 lab=D2A}
-C {devices/lab_pin.sym} 1320 2050 0 1 {name=l188 lab=VSS}
-C {devices/lab_pin.sym} 1320 2020 0 1 {name=l189 lab=VSS}
-T {mirror load} 1360 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2180 0 0 {name=M2D W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1320 2050 0 1 {name=l185 lab=D2B}
+C {devices/lab_pin.sym} 1280 2020 0 0 {name=l186 lab=SKP}
+C {devices/lab_pin.sym} 1320 1990 0 1 {name=l187 lab=T2}
+C {devices/lab_pin.sym} 1320 2020 0 1 {name=l188 lab=VDD}
+T {input pair} 1360 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2180 0 0 {name=M2C W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 2150 0 1 {name=l190 lab=D2B}
-C {devices/lab_pin.sym} 80 2180 0 0 {name=l191 lab=D2A}
-C {devices/lab_pin.sym} 120 2210 0 1 {name=l192 lab=VSS}
-C {devices/lab_pin.sym} 120 2180 0 1 {name=l193 lab=VSS}
+C {devices/lab_pin.sym} 120 2150 0 1 {name=l189 lab=D2A}
+C {devices/lab_pin.sym} 80 2180 0 0 {name=l190 lab=D2A}
+C {devices/lab_pin.sym} 120 2210 0 1 {name=l191 lab=VSS}
+C {devices/lab_pin.sym} 120 2180 0 1 {name=l192 lab=VSS}
 T {mirror load} 160 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2180 0 0 {name=M2E W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 500 2180 0 0 {name=M2D W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 2150 0 1 {name=l194 lab=OUT}
-C {devices/lab_pin.sym} 480 2180 0 0 {name=l195 lab=D2B}
-C {devices/lab_pin.sym} 520 2210 0 1 {name=l196 lab=VSS}
-C {devices/lab_pin.sym} 520 2180 0 1 {name=l197 lab=VSS}
-T {second stage} 560 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2180 0 0 {name=M2F W=12 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 520 2150 0 1 {name=l193 lab=D2B}
+C {devices/lab_pin.sym} 480 2180 0 0 {name=l194 lab=D2A}
+C {devices/lab_pin.sym} 520 2210 0 1 {name=l195 lab=VSS}
+C {devices/lab_pin.sym} 520 2180 0 1 {name=l196 lab=VSS}
+T {mirror load} 560 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2180 0 0 {name=M2E W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 2210 0 1 {name=l198 lab=OUT}
-C {devices/lab_pin.sym} 880 2180 0 0 {name=l199 lab=VBP}
-C {devices/lab_pin.sym} 920 2150 0 1 {name=l200 lab=VDD}
-C {devices/lab_pin.sym} 920 2180 0 1 {name=l201 lab=VDD}
-T {output source 6 uA: drives the discriminator, stretcher and mux} 960 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 2180 0 0 {name=CC2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 2150 0 1 {name=l202 lab=D2B}
-C {devices/lab_pin.sym} 1300 2210 0 1 {name=l203 lab=OUT}
-T {Miller compensation 1.5 pF: closed-loop bandwidth 2 MHz limits the gain resistors' noise} 1360 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 2340 0 0 {name=RF2 W=0.35 L=995 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 2310 0 1 {name=l204 lab=OUT}
-C {devices/lab_pin.sym} 100 2370 0 1 {name=l205 lab=FB2}
-C {devices/lab_pin.sym} 80 2340 0 0 {name=l206 lab=VSS}
-T {gain 2} 160 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 2340 0 0 {name=RG2 W=0.35 L=995 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 2310 0 1 {name=l207 lab=FB2}
-C {devices/lab_pin.sym} 500 2370 0 1 {name=l208 lab=REF}
+C {devices/lab_pin.sym} 920 2150 0 1 {name=l197 lab=OUT}
+C {devices/lab_pin.sym} 880 2180 0 0 {name=l198 lab=D2B}
+C {devices/lab_pin.sym} 920 2210 0 1 {name=l199 lab=VSS}
+C {devices/lab_pin.sym} 920 2180 0 1 {name=l200 lab=VSS}
+T {second stage} 960 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2180 0 0 {name=M2F W=12 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1320 2210 0 1 {name=l201 lab=OUT}
+C {devices/lab_pin.sym} 1280 2180 0 0 {name=l202 lab=VBP}
+C {devices/lab_pin.sym} 1320 2150 0 1 {name=l203 lab=VDD}
+C {devices/lab_pin.sym} 1320 2180 0 1 {name=l204 lab=VDD}
+T {output source 6 uA: drives the discriminator, stretcher and mux} 1360 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2340 0 0 {name=CC2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 2310 0 1 {name=l205 lab=D2B}
+C {devices/lab_pin.sym} 100 2370 0 1 {name=l206 lab=OUT}
+T {Miller compensation 1.5 pF: closed-loop bandwidth 2 MHz limits the gain resistors' noise} 160 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 2340 0 0 {name=RF2 W=0.35 L=995 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 500 2310 0 1 {name=l207 lab=OUT}
+C {devices/lab_pin.sym} 500 2370 0 1 {name=l208 lab=FB2}
 C {devices/lab_pin.sym} 480 2340 0 0 {name=l209 lab=VSS}
-T {returns to REF, so V1 rests halfway between REF and VBL} 560 2380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 2340 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 2310 0 1 {name=l210 lab=X}
-C {devices/lab_pin.sym} 900 2370 0 1 {name=l211 lab=VSS}
-T {estimated wire load} 960 2380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 2340 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 2310 0 1 {name=l212 lab=FB}
-C {devices/lab_pin.sym} 1300 2370 0 1 {name=l213 lab=VSS}
+T {gain 2} 560 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 2340 0 0 {name=RG2 W=0.35 L=995 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 2310 0 1 {name=l210 lab=FB2}
+C {devices/lab_pin.sym} 900 2370 0 1 {name=l211 lab=REF}
+C {devices/lab_pin.sym} 880 2340 0 0 {name=l212 lab=VSS}
+T {returns to REF, so V1 rests halfway between REF and VBL} 960 2380 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 2340 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1300 2310 0 1 {name=l213 lab=X}
+C {devices/lab_pin.sym} 1300 2370 0 1 {name=l214 lab=VSS}
 T {estimated wire load} 1360 2380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 2500 0 0 {name=CW3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 2470 0 1 {name=l214 lab=OUT}
-C {devices/lab_pin.sym} 100 2530 0 1 {name=l215 lab=VSS}
+C {devices/capa.sym} 100 2500 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 100 2470 0 1 {name=l215 lab=FB}
+C {devices/lab_pin.sym} 100 2530 0 1 {name=l216 lab=VSS}
 T {estimated wire load} 160 2540 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 2500 0 0 {name=CW4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 500 2470 0 1 {name=l216 lab=REF}
-C {devices/lab_pin.sym} 500 2530 0 1 {name=l217 lab=VSS}
+C {devices/capa.sym} 500 2500 0 0 {name=CW3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 500 2470 0 1 {name=l217 lab=OUT}
+C {devices/lab_pin.sym} 500 2530 0 1 {name=l218 lab=VSS}
 T {estimated wire load} 560 2540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 2500 0 0 {name=CW4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 900 2470 0 1 {name=l219 lab=REF}
+C {devices/lab_pin.sym} 900 2530 0 1 {name=l220 lab=VSS}
+T {estimated wire load} 960 2540 0 0 0.2 0.2 {}
 T {CR-RC shaper with pole-zero MOS, Sallen-Key low-pass and baseline holder} -200 -100 0 0 0.3 0.3 {}
 T {reference: replica level, filtered and buffered} -200 -130 0 0 0.3 0.3 {}
 T {CR stage} -200 -160 0 0 0.3 0.3 {}
