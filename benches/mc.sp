@@ -72,8 +72,8 @@ xdut vdd 0 in vbl vth ical rst clk rst_n test_en start inj0 inj1 inj2 inj3 burst
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.shaper) v(peak) v(disc) v(held)
+save v(xdut.shaper) v(peak) v(disc) v(held) v(xdut.xshaper.v1)
 tran 10n 131u 0 100n
-wrdata mc.dat v(xdut.shaper) v(peak) v(disc) v(held)
+wrdata mc.dat v(xdut.shaper) v(peak) v(disc) v(held) v(xdut.xshaper.v1)
 .endc
 .end

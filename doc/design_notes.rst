@@ -77,6 +77,101 @@ First-stage 1/f noise
    output with a gain of 30 from the baseline holder's corner up. Its NMOS mirror
    is now 4 um by 20 um, and its lvt input pair 40 um by 2 um.
 
+Stretcher
+---------
+
+Hold node collapsed in track
+   Driving the hold node straight from the amplifier's output had the wrong
+   polarity, and the node fell to ground. Track now uses the same one-way charge
+   path as the armed phase, with a 0.5 uA pull-down.
+
+Errors up to 12 mV
+   The uncascoded output branch had too little gain. It is now cascoded.
+
+24 mV offset at ff 85 C
+   The PMOS half of the input pair sat in triode near the 0.25 V baseline. Its
+   well moved to VDD and the NMOS cascode bias was raised.
+
+HELD never rose at ff 85 C
+   An lvt stop detector could not trip. A current comparator (a 5x replica of the
+   charge diode against a 50 nA sink) replaced it.
+
+Ringing in hold at ss 1.62 V
+   Regular-Vt switches were nearly off mid-range. They are lvt now, the input pair
+   is smaller, and the T-switch's middle node is split.
+
+Spike on IN at reset
+   The input and feedback switches overlapped and put 190 mV on IN. The switches
+   now break before they make, with delay cells on HOLD and RST.
+
+Wrong held value after a cold start at ff
+   From a DC operating point the latches could start in hold with PEAK near VDD,
+   and the 2 uA reset current removed only 0.84 V in 1 us. The reset now pulls
+   PEAK, the middle node and the hold node straight to VSS, which clears any state
+   within the 1 us reset that every channel bench applies at power-up.
+
+Discriminator
+-------------
+
+Slow first stage
+   A symmetric OTA first stage took 0.56 us, and its small lvt mirror set the
+   offset. A single-mirror stage with a resistor from its output to the second
+   stage's input holds the first-stage gain near 15, so its output never sits on a
+   rail.
+
+5.2 pF on the shaper output
+   A 240 um by 3 um input pair with a first-stage gain of 25 multiplied its
+   gate-drain overlap into a large Miller load, which cost the shaper 12% of its
+   full-scale swing at ss_cold. The pair is now 40 um by 6 um and the gain 15, for
+   0.8 to 0.93 pF and an offset sigma of 0.50 mV over 30 kit mismatch samples.
+
+Small pulses did not fire
+   With 0.5 uA in the second stage its output moved too slowly on a small
+   imbalance, and a pulse 0.25 mV above VTH did not fire. The second stage now has
+   1 uA.
+
+Injector
+--------
+
+ICAL pin at 15 V
+   With its diode disconnected in normal mode the pin had no DC path. The diode
+   now stays connected.
+
+Charge high at small currents
+   Slow settling of the mirror gates and kicks from idle units put 18% too much
+   charge on the ramp at 20 nA. Idle units are steered to the dump node, and the
+   steering pair's gates swing only between VSS and about 0.65 V.
+
+Mirror out of saturation at 900 nA
+   The mirror lost 24% of its current at the top of the range. The steering devices
+   are wider and their gate level higher.
+
+Leakage at ff 85 C
+   Minimum-length logic leaked 118 nA into the ramp. The logic now uses
+   L = 0.5 um.
+
+Test buffer
+-----------
+
+Leakage in normal mode
+   A path through the class-AB bias drew 75 nA with TEN low. The bias node is now
+   pulled high and a switch opens the path.
+
+Cascode in triode at ff 1.62 V 85 C
+   The PMOS cascode left saturation at 0.2 V input, for a 4.9 mV error. A narrower
+   output device and a 200 kOhm cascode bias drop fixed it.
+
+Baseline holder
+---------------
+
+Baseline spread from the holder's offset
+   The holder sets the baseline at VBL plus its own input offset, and with a
+   10 um by 10 um lvt pair and 4 um by 10 um mirror that offset had a sigma near
+   2.7 mV in the channel's mismatch runs, so the threshold in electrons spread by
+   about 100 e-. The pair and the mirror are now 40 um by 20 um each, and a
+   1 MOhm resistor keeps the pair's 7 pF gate off the shaper's output. In seven
+   samples at tt and 1.62 V the threshold then read 325 or 375 e-.
+
 Test mode
 ---------
 

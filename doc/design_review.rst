@@ -107,7 +107,8 @@ Second review of the plan
        feedback node, and the Sallen-Key's gain leg returns to REF, so the first
        stage rests halfway between REF and VBL (about 0.44 V at 1.62 V, tt) at
        every supply. Rd's reference stays on the replica.
-     - mc bench (compression_pct) at 1.62 V at tt, ss_cold and ff_hot
+     - mc bench (compression_pct, and the rows first_stage_top and first_stage_rest
+       of the project's configuration) at 1.62 V at tt, ss_cold and ff_hot
    * - S2
      - A threshold taken from the shaper level when DISC rises leaves out the
        baseline holder's offset and is shrunk by the discriminator's delay.

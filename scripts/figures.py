@@ -241,6 +241,8 @@ def mc_figures(folder):
     shaper, peak_out, disc = column(data, "v(xdut.shaper)"), column(data, "v(peak)"), column(data, "v(disc)")
     half = float(os.environ.get("SIGNOFF_VDD", "0") or 0) / 2 or disc.max() / 2
     held_half, held_full = held_heights(time, shaper, peak_out, (96e-6, 121e-6))
+    first_stage = column(data, "v(xdut.xshaper.v1)")
+    _, first_stage_peak = peak(time, first_stage, 121e-6, 129e-6)
     trials = staircase_trials(time, disc, half, MC_STAIRCASE)
     print("figures: staircase " + " ".join(f"{charge:g}:{int(hit)}" for charge, hit in trials), file=sys.stderr)
     return {
@@ -250,6 +252,8 @@ def mc_figures(folder):
         "held_full_mv": held_full * 1e3,
         "compression_pct": compression_percent(held_full, held_half),
         "threshold_e": threshold_from_trials(trials),
+        "first_stage_rest_v": mean_between(time, first_stage, 118e-6, 120.9e-6),
+        "first_stage_peak_v": first_stage_peak,
     }
 
 

@@ -242,3 +242,28 @@ def test_readback_refuses_a_missing_injection(tmp_path, monkeypatch):
     write_columns(tmp_path / "readback.dat", data)
     with pytest.raises(MeasureError):
         figures.readback_figures(tmp_path)
+
+
+def test_mc_figures_of_a_synthetic_sample(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    time = np.arange(0, 131e-6, 20e-9)
+    shaper = np.full_like(time, 0.25)
+    peak = np.full_like(time, 0.24)
+    disc = np.zeros_like(time)
+    first_stage = np.full_like(time, 0.44)
+    # The staircase fires from 350 e- on, at 10 + 6k us; then 600 e- at 82 us.
+    for start, charge in figures.MC_STAIRCASE:
+        if charge >= 350:
+            disc = np.where((time > start + 1e-6) & (time < start + 2e-6), 1.62, disc)
+    disc = np.where((time > 83e-6) & (time < 85e-6), 1.62, disc)
+    peak = np.where((time > 98e-6) & (time < 106e-6), 0.25 + 0.3, peak)
+    peak = np.where(time > 123e-6, 0.25 + 0.594, peak)
+    first_stage += 0.5 * np.exp(-((time - 122.5e-6) / 0.5e-6) ** 2)
+    write_columns(tmp_path / "mc.dat", {"time": time, "v(xdut.shaper)": shaper, "v(peak)": peak, "v(disc)": disc,
+                                         "v(held)": np.zeros_like(time), "v(xdut.xshaper.v1)": first_stage})
+    found = figures.mc_figures(tmp_path)
+    assert (found["hits_zero"], found["hits_600"]) == (0, 1)
+    assert found["threshold_e"] == pytest.approx(325)
+    assert found["compression_pct"] == pytest.approx(1.0)
+    assert found["first_stage_rest_v"] == pytest.approx(0.44, abs=1e-3)
+    assert found["first_stage_peak_v"] == pytest.approx(0.94, abs=1e-3)

@@ -29,7 +29,41 @@ channel is meant to be placed 32 times on a die.
 
 ## Results
 
-RESULTS_TABLE
+These figures come from `signoff run signoff/mintra.toml` on 2026-12-22, on the
+schematics (no layout is drawn or extracted yet). The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C);
+the mismatch rows run at 1.62 V. No figure here comes from the model, which is not
+built yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Peaking time, 27,000 e- | 1.8 to 2.2 us at tt | 2.10 us | 2.63 us | 1.67 us | met |
+| Held full scale above baseline | at least 500 mV | 605 mV | 513 mV | 724 mV | met |
+| ENC, schematic .noise | at most 60 e- | 49.6 e- | 53.7 e- | 47.3 e- | met |
+| Held-peak INL, 600 to 27,000 e- | at most 2% FS | 0.10% | 0.08% | 0.30% | met |
+| Compression, worst sample at 1.62 V | at most 2% | 0.95% | 0.57% | 1.63% | met |
+| Fires on 600 e-, every sample at 1.62 V | 1 hit | 1 | 1 | 1 | met |
+| Quiet at zero charge, every sample at 1.62 V | 0 hits | 0 | 0 | 0 | met |
+| Threshold sigma, 20 samples, tt, 1.62 V | at most 80 e- | 37 e- | | | met |
+| Hold droop over 20 us at 85 C | at most 5 mV | 0.08 mV | 0.03 mV | 0.06 mV | met on the schematic |
+| Injected charge read back | within 10% | 22% | 108% | no value | open |
+| Power, normal mode | at most 220 uW at tt | 174 uW | | | met |
+| Preamplifier phase margin | at least 60 deg | 88.3 deg | no value | 93.8 deg | open |
+| Other loops' phase margin | at least 45 deg | 51.1 deg | | 51.4 deg | open (stretcher loop not measured) |
+| Reference start-up | at most 20 us | 0.73 us | 0.93 us | 0.55 us | met |
+| Model against transistors | within 3% | | | | not built |
+| Sequencer testbench failures, Icarus | 0 | 0 | | | met |
+| Sequencer outputs unknown after reset | 0 | 0 | | | met |
+| Routed sequencer, worst setup and hold slack | at least 0 ns | 75.7 ns, 0.21 ns | | | met (slow and fast Liberty corners, 5% derate) |
+| Routed sequencer, routing and antenna violations | 0 | 0 | | | met |
+
+The threshold sigma and the compression come from the same mismatch samples (20 at
+tt, 10 at each extreme). The readback, phase-margin and model rows stand in
+`signoff/pending` with their reasons and best figures, and so does every part that is
+not built yet (the drawn core, the model, the configuration register, the threshold
+scan and the datasheet). ENC misses the 35 e- stretch goal at tt (49.6 e-); the rest
+of the budget is shared by Rd (16 e-), the reference buffer (11 e-) and the first
+shaper stage's 1/f noise.
 
 ## Using it
 
