@@ -218,8 +218,10 @@ Co-simulation runs once
    sequencer holds them in normal mode.
 
 Clock edges set the time step
-   A pulse clock with 2 ns edges put about 22 time points into every 100 ns cycle,
-   and the readback bench ran for 263 s. Its clock is now a smooth square (tanh of
-   a sine, edges near 3 ns) with no breakpoints. The bridge into the sequencer
-   still finds each crossing exactly: the sequencer bench gave a STEER width of
-   200.12 ns with either clock.
+   A pulse clock with 2 ns edges puts about 22 time points into every 100 ns cycle.
+   A clock without breakpoints (a sine, or tanh of a sine) needs far fewer, but with
+   a 100 ns maximum step the bridge into the sequencer missed most of its edges and
+   the sequencer stalled after one injection; a clock with 50 ns edges took about 37
+   points a cycle. The readback bench therefore keeps a 2 ns-edge pulse clock and
+   runs it only from 1 us before the first burst. It still runs for several minutes,
+   over the plan's CPU budget, which stands in the pending list.

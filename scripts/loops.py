@@ -68,7 +68,6 @@ AMPLIFIER_CELLS = ("mintra_csa", "mintra_shaper", "mintra_stretcher", "mintra_te
 
 SWEEP = "dec 20 10m 10g"
 MOS_PINS = {"d": 0, "g": 1, "s": 2, "b": 3}
-IDLE_OUTPUTS = ("STEER", "RET", "SRST", "LOWRANGE", "SEL")
 TOKEN = re.compile(r"""[^\s='"{]+\s*=\s*(?:'[^']*'|"[^"]*"|\{[^}]*\}|[^\s'"{]+)|'[^']*'|\{[^}]*\}|\S+""")
 
 
@@ -217,7 +216,6 @@ def channel_text(cells, fixture):
             model = words[last].lower()
             if model == "mintra_sequencer_io":
                 words = words[:last + 1]
-                words[last] = "mintra_sequencer_idle"
             elif model in cells:
                 seen.setdefault(model, []).append(words[0].lower())
                 words[last] = cells[model]
@@ -229,22 +227,14 @@ def channel_text(cells, fixture):
 
 
 def sequencer_idle():
-    """The sequencer wrapper's ports with its analog outputs held at their idle levels."""
-    wrapper = subcircuits((ROOT / "netlist" / "mintra_sequencer_io.spice").read_text()).get("mintra_sequencer_io")
-    if not wrapper:
-        raise LoopError("netlist/mintra_sequencer_io.spice holds no subcircuit mintra_sequencer_io")
-    ports = [word for word in wrapper[0].split()[2:] if "=" not in word]
-    upper = [port.upper() for port in ports]
-    missing = [name for name in ("VDD", "VSS", *IDLE_OUTPUTS) if name not in upper]
-    if missing:
-        raise LoopError(f"the sequencer wrapper lost ports {', '.join(missing)}")
-    lines = [".subckt mintra_sequencer_idle " + " ".join(ports)]
-    for name in IDLE_OUTPUTS:
-        lines.append(f"xidle_{name.lower()} VSS VSS VSS VDD VDD {name} sky130_fd_sc_hd__buf_2")
-    flags = [port for port in upper if port == "BUSY" or port.startswith("HITS")]
-    lines += [f"ridle_{flag.lower()} {flag} VSS 100" for flag in flags]
-    lines.append(".ends")
-    return lines
+    """The idle wrapper of the sequencer, which the enc bench uses too: an AC analysis needs no co-simulation."""
+    path = ROOT / "netlist" / "mintra_sequencer_idle.spice"
+    if not path.exists():
+        raise LoopError(f"missing {path}")
+    text = path.read_text()
+    if "mintra_sequencer_io" not in subcircuits(text):
+        raise LoopError(f"{path.name} holds no subcircuit mintra_sequencer_io")
+    return text.splitlines()
 
 
 def fixture_lines(name, fixture, subckt_ports):
