@@ -7,6 +7,7 @@ MINTRA channel held-peak linearity over eight charges from 600 to 27,000 e-
 
 * Supply and references through their source impedance
 vvdd vdd 0 {vdd}
+vvddpa vddpa 0 {vdd}
 vvbl vbl_source 0 0.25
 rvbl vbl_source vbl 1k
 vvth vth_source 0 0.2572
@@ -59,7 +60,7 @@ ctout tout 0 20p
 cdisc disc 0 20f
 cheld held 0 20f
 
-xdut vdd 0 in vbl vth ical rst clk rst_n test_en start inj0 inj1 inj2 inj3 burst0 burst1 burst2 burst3
+xdut vdd 0 vddpa in vbl vth ical rst clk rst_n test_en start inj0 inj1 inj2 inj3 burst0 burst1 burst2 burst3
 + lowrange_in sel_in disc held peak tout busy hits0 hits1 hits2 hits3 hits4 hits5 hits6 hits7 mintra_channel
 
 .option gmin=1e-15

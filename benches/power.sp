@@ -5,6 +5,7 @@ MINTRA channel supply power at idle, normal mode
 
 * Supply and references through their source impedance
 vvdd vdd 0 {vdd}
+vvddpa vddpa 0 {vdd}
 vvbl vbl_source 0 0.25
 rvbl vbl_source vbl 1k
 vvth vth_source 0 0.2572
@@ -40,16 +41,16 @@ ctout tout 0 20p
 cdisc disc 0 20f
 cheld held 0 20f
 
-xdut vdd 0 in vbl vth ical rst clk rst_n test_en start inj0 inj1 inj2 inj3 burst0 burst1 burst2 burst3
+xdut vdd 0 vddpa in vbl vth ical rst clk rst_n test_en start inj0 inj1 inj2 inj3 burst0 burst1 burst2 burst3
 + lowrange_in sel_in disc held peak tout busy hits0 hits1 hits2 hits3 hits4 hits5 hits6 hits7 mintra_channel
 
 .option gmin=1e-15
 
 .control
 set num_threads=1
-save i(vvdd) v(vdd)
+save i(vvdd) v(vdd) i(vvddpa) v(vddpa)
 tran 20n 30u 0 100n
-let supply_power = -i(vvdd)*v(vdd)
+let supply_power = -i(vvdd)*v(vdd) - i(vvddpa)*v(vddpa)
 meas tran mean_power avg supply_power from=20u to=30u
 let power_uw = mean_power*1e6
 print power_uw

@@ -7,6 +7,9 @@ MINTRA channel with the detector model: 0, 600 and 27,000 e-
 
 * Supply and references through their source impedance
 vvdd vdd 0 {vdd}
+* The preamplifier's own supply, filtered on the board from the same rail
+.param vddpa_offset=0
+vvddpa vddpa 0 {vdd + vddpa_offset}
 vvbl vbl_source 0 0.25
 rvbl vbl_source vbl 1k
 vvth vth_source 0 0.2572
@@ -46,7 +49,7 @@ ctout tout 0 20p
 cdisc disc 0 20f
 cheld held 0 20f
 
-xdut vdd 0 in vbl vth ical rst clk rst_n test_en start inj0 inj1 inj2 inj3 burst0 burst1 burst2 burst3
+xdut vdd 0 vddpa in vbl vth ical rst clk rst_n test_en start inj0 inj1 inj2 inj3 burst0 burst1 burst2 burst3
 + lowrange_in sel_in disc held peak tout busy hits0 hits1 hits2 hits3 hits4 hits5 hits6 hits7 mintra_channel
 
 .option gmin=1e-15 method=gear

@@ -3,13 +3,13 @@
 * A bench includes the sequencer's wrapper with this file: the co-simulated one
 * (mintra_sequencer_cosim.spice) or, for small-signal analyses, the idle one.
 
-.subckt mintra_channel VDD VSS IN VBL VTH ICAL RST CLK RST_N TEST_EN START
+.subckt mintra_channel VDD VSS VDDPA IN VBL VTH ICAL RST CLK RST_N TEST_EN START
 + INJ_CYCLES0 INJ_CYCLES1 INJ_CYCLES2 INJ_CYCLES3 BURST0 BURST1 BURST2 BURST3 LOWRANGE_IN SEL_IN
 + DISC HELD PEAK TOUT BUSY HITS0 HITS1 HITS2 HITS3 HITS4 HITS5 HITS6 HITS7
 
 * Bias and signal chain
 xbias VDD VSS TEN IB_CSA IB_SH IB_DISC IB_STR IB_INJ IB_TB mintra_bias
-xcsa VDD VSS IB_CSA IN CSA REP VGF mintra_csa
+xcsa VDD VSS VDDPA IB_CSA IN CSA REP VGF mintra_csa
 xshaper VDD VSS IB_SH CSA VGF REP VBL SHAPER mintra_shaper
 xdiscrim VDD VSS IB_DISC SHAPER VTH DISC mintra_discrim
 xstretcher VDD VSS IB_STR SHAPER DISC STRETCH_RST PEAK HELD mintra_stretcher

@@ -242,7 +242,7 @@ def fixture_lines(name, fixture, subckt_ports):
     node = {port: f"{name}_{port.lower()}" for port in subckt_ports} | {"VSS": "0"}
     high = {"RST_N"} | ({"TEST_EN"} if fixture.test_mode else set())
     lines = [f"* Fixture {name}",
-             f"vvdd_{name} {node['VDD']} 0 {{vdd}}",
+             f"vvdd_{name} {node['VDD']} 0 {{vdd}}", f"vvddpa_{name} {node['VDDPA']} 0 {{vdd}}",
              f"vvbl_{name} {name}_vbl_source 0 0.25", f"rvbl_{name} {name}_vbl_source {node['VBL']} 1k",
              f"vvth_{name} {name}_vth_source 0 0.2572", f"rvth_{name} {name}_vth_source {node['VTH']} 1k",
              f"vhigh_{name} {name}_high 0 {{vdd}}",

@@ -6,6 +6,7 @@ S {}
 E {}
 C {devices/iopin.sym} -200 0 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} -200 20 0 0 {name=p1 lab=VSS}
+C {devices/iopin.sym} -200 140 0 0 {name=p7 lab=VDDPA}
 C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=IB}
 C {devices/ipin.sym} -200 60 0 0 {name=p3 lab=IN}
 C {devices/opin.sym} -200 80 0 0 {name=p4 lab=OUT}
@@ -17,8 +18,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l1 lab=FOLD}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l2 lab=IN}
-C {devices/lab_pin.sym} 120 70 0 1 {name=l3 lab=VDD}
-C {devices/lab_pin.sym} 120 100 0 1 {name=l4 lab=VDD}
+C {devices/lab_pin.sym} 120 70 0 1 {name=l3 lab=VDDPA}
+C {devices/lab_pin.sym} 120 100 0 1 {name=l4 lab=VDDPA}
 T {input: gate cap near Cdet/2, moderate inversion at 40 uA} 160 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=CF model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 70 0 1 {name=l5 lab=IN}
@@ -228,8 +229,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 120 1090 0 1 {name=l95 lab=REP}
 C {devices/lab_pin.sym} 80 1060 0 0 {name=l96 lab=REP}
-C {devices/lab_pin.sym} 120 1030 0 1 {name=l97 lab=VDD}
-C {devices/lab_pin.sym} 120 1060 0 1 {name=l98 lab=VDD}
+C {devices/lab_pin.sym} 120 1030 0 1 {name=l97 lab=VDDPA}
+C {devices/lab_pin.sym} 120 1060 0 1 {name=l98 lab=VDDPA}
 T {replica of M1 at its current density} 160 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1060 0 0 {name=MN6 W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

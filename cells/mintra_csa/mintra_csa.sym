@@ -14,6 +14,9 @@ B 5 137.5 7.5 142.5 12.5 {name=VDD dir=inout}
 L 4 100 10 140 10 {}
 T {VDD} 95 4 0 1 0.2 0.2 {}
 B 5 137.5 27.5 142.5 32.5 {name=VSS dir=inout}
+B 5 -142.5 67.5 -137.5 72.5 {name=VDDPA dir=inout}
+L 4 -140 70 -100 70 {}
+T {VDDPA} -95 64 0 0 0.2 0.2 {}
 L 4 100 30 140 30 {}
 T {VSS} 95 24 0 1 0.2 0.2 {}
 B 5 -142.5 7.5 -137.5 12.5 {name=IB dir=in}
