@@ -1,4 +1,4 @@
-MINTRA channel mismatch sample: quiet window, a charge staircase for the threshold, 600, 13,500 and 27,000 e-
+MINTRA channel mismatch sample: quiet window, 600 e- with its firing level, 13,500 and 27,000 e-
 
 .include $ROOT/netlist/mintra_channel.spice
 .include $ROOT/netlist/mintra_sequencer_cosim.spice
@@ -15,29 +15,16 @@ rvbl vbl_source vbl 1k
 vvth vth_source 0 0.2572
 rvth vth_source vth 1k
 
-* Detector: 150 fF, 1 pA. A staircase from 100 to 600 e- every 6 us finds the firing
-* charge in the same transient, because the co-simulated sequencer can't be reset
-* between runs
+* Detector: 150 fF, 1 pA; 600 e- for the hit and the threshold, then 13,500 and 27,000 e-
 cdet in 0 150f
 ileak in 0 1p
-iq in 0 pwl(0 0 10u 0 10.002u {100*echarge/tq} 10.018u {100*echarge/tq} 10.02u 0
-+ 16u 0 16.002u {150*echarge/tq} 16.018u {150*echarge/tq} 16.02u 0
-+ 22u 0 22.002u {200*echarge/tq} 22.018u {200*echarge/tq} 22.02u 0
-+ 28u 0 28.002u {250*echarge/tq} 28.018u {250*echarge/tq} 28.02u 0
-+ 34u 0 34.002u {300*echarge/tq} 34.018u {300*echarge/tq} 34.02u 0
-+ 40u 0 40.002u {350*echarge/tq} 40.018u {350*echarge/tq} 40.02u 0
-+ 46u 0 46.002u {400*echarge/tq} 46.018u {400*echarge/tq} 46.02u 0
-+ 52u 0 52.002u {450*echarge/tq} 52.018u {450*echarge/tq} 52.02u 0
-+ 58u 0 58.002u {500*echarge/tq} 58.018u {500*echarge/tq} 58.02u 0
-+ 64u 0 64.002u {550*echarge/tq} 64.018u {550*echarge/tq} 64.02u 0
-+ 70u 0 70.002u {600*echarge/tq} 70.018u {600*echarge/tq} 70.02u 0
-+ 82u 0 82.002u {600*echarge/tq} 82.018u {600*echarge/tq} 82.02u 0
-+ 96u 0 96.002u {13500*echarge/tq} 96.018u {13500*echarge/tq} 96.02u 0
-+ 121u 0 121.002u {27000*echarge/tq} 121.018u {27000*echarge/tq} 121.02u 0)
+iq in 0 pwl(0 0 10u 0 10.002u {600*echarge/tq} 10.018u {600*echarge/tq} 10.02u 0
++ 26u 0 26.002u {13500*echarge/tq} 26.018u {13500*echarge/tq} 26.02u 0
++ 51u 0 51.002u {27000*echarge/tq} 51.018u {27000*echarge/tq} 51.02u 0)
 
-* Read-out resets: at power-up, before and after the 600 e- pulse, after the half-scale hold
-vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0 78u 0 78.005u {vdd} 79u {vdd} 79.005u 0 92u 0 92.005u {vdd} 93u {vdd} 93.005u 0
-+ 106u 0 106.005u {vdd} 107u {vdd} 107.005u 0)
+* Read-out resets: at power-up, after the 600 e- hold, after the half-scale hold
+vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0 21u 0 21.005u {vdd} 22u {vdd} 22.005u 0
++ 37u 0 37.005u {vdd} 38u {vdd} 38.005u 0)
 rrst rst_source rst 100
 
 * Normal mode: test pins low, sequencer reset at start, clock held
@@ -74,7 +61,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.shaper) v(peak) v(disc) v(held) v(xdut.xshaper.v1)
-tran 10n 131u 0 100n
+tran 10n 61u 0 100n
 wrdata mc.dat v(xdut.shaper) v(peak) v(disc) v(held) v(xdut.xshaper.v1)
 .endc
 .end

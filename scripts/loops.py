@@ -12,8 +12,6 @@ import time
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CHANNEL = ROOT / "netlist" / "mintra_channel.spice"
-STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|could not find"
                    r"|no such vector|unknown subckt|unknown model", re.I)
 
@@ -24,8 +22,9 @@ class LoopError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Fixture:
-    test_mode: bool
-    detector: bool
+    cell: str
+    ports: dict
+    lines: tuple = ()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -40,9 +39,42 @@ class Loop:
     no_crossover: bool = False
 
 
+def bias_lines(used, test_mode=False):
+    """The bias block, as in the channel, with its unused outputs tied to VDD so that they carry nothing."""
+    outputs = ("IB_CSA", "IB_SH", "IB_DISC", "IB_STR", "IB_INJ", "IB_TB")
+    nodes = [output.lower() if output in used else "vdd" for output in outputs]
+    return (f"vten ten 0 {{{'vdd' if test_mode else 0}}}",
+            "xbias vdd 0 ten " + " ".join(nodes) + " mintra_bias")
+
+
+# Fixtures
+# Each fixture is one cell from its own operating point: supplies, the bias block, the logic
+# levels of one phase from sources, and the cell's real load (the next stage where it has one).
 FIXTURES = {
-    "normal": Fixture(test_mode=False, detector=True),
-    "test": Fixture(test_mode=True, detector=False),
+    "csa_detector": Fixture("mintra_csa", {"VDD": "vdd", "VSS": "0", "VDDPA": "vdd", "IB": "ib_csa", "IN": "in",
+                                           "OUT": "csa", "REP": "rep", "VGF": "vgf"},
+                            ("cdet in 0 150f", "ileak in 0 1p", *bias_lines({"IB_CSA", "IB_SH"}),
+                             "vvbl vbl_source 0 0.25", "rvbl vbl_source vbl 1k",
+                             "xload vdd 0 ib_sh csa vgf rep vbl shaper mintra_shaper")),
+    "csa_test": Fixture("mintra_csa", {"VDD": "vdd", "VSS": "0", "VDDPA": "vdd", "IB": "ib_csa", "IN": "in",
+                                       "OUT": "csa", "REP": "rep", "VGF": "vgf"},
+                        ("cpad in 0 0.5p", *bias_lines({"IB_CSA", "IB_SH"}, test_mode=True),
+                         "vvbl vbl_source 0 0.25", "rvbl vbl_source vbl 1k",
+                         "xload vdd 0 ib_sh csa vgf rep vbl shaper mintra_shaper")),
+    "shaper": Fixture("mintra_shaper", {"VDD": "vdd", "VSS": "0", "IB": "ib_sh", "CSA": "csa", "VGF": "vgf",
+                                        "REP": "rep", "VBL": "vbl", "OUT": "shaper"},
+                      ("cdet in 0 150f", "ileak in 0 1p", *bias_lines({"IB_CSA", "IB_SH"}),
+                       "vvbl vbl_source 0 0.25", "rvbl vbl_source vbl 1k",
+                       "xcsa vdd 0 vdd ib_csa in csa rep vgf mintra_csa", "cdisc_in shaper 0 1p")),
+    "testbuf": Fixture("mintra_testbuf", {"VDD": "vdd", "VSS": "0", "IB": "ib_tb", "A": "shaper", "B": "peak",
+                                          "SEL": "0", "TEN": "ten", "TOUT": "tout"},
+                       (*bias_lines({"IB_TB"}, test_mode=True), "vshaper shaper_source 0 0.25",
+                        "rshaper shaper_source shaper 10k", "vpeak peak_source 0 0.25", "rpeak peak_source peak 10k",
+                        "ctout tout 0 20p")),
+    "inject": Fixture("mintra_inject", {"VDD": "vdd", "VSS": "0", "IB": "ib_inj", "ICAL": "ical", "STEER": "0",
+                                        "LOWRANGE": "0", "RET": "0", "TEN": "ten", "OUT": "in"},
+                      (*bias_lines({"IB_INJ"}, test_mode=True), "vtester tester 0 {vdd}", "iical tester ical 100n",
+                       "cin in 0 0.2p", "vin in 0 0.9")),
 }
 
 # Loop table
@@ -51,20 +83,18 @@ FIXTURES = {
 # probe drives, so they must be where the signal enters the loop after the break. Levels are
 # logic states that the operating point must show, as (NET, 0 or 1).
 LOOPS = (
-    Loop("csa", "mintra_csa", "IN", ("XM1.g",), "normal", figure="csa_pm_deg"),
-    Loop("csa_test", "mintra_csa", "IN", ("XM1.g",), "test", figure="csa_pm_deg"),
-    Loop("shaper_ref", "mintra_shaper", "REF", ("XMR1.g",), "normal"),
-    Loop("shaper_stage1", "mintra_shaper", "FB", ("XM1A.g",), "normal"),
-    Loop("shaper_sallen_key", "mintra_shaper", "OUT", ("XRF2", "XCS1"), "normal"),
-    Loop("shaper_holder", "mintra_shaper", "VINT", ("XMHS.g",), "normal"),
-    Loop("stretcher_track", "mintra_stretcher", "VH", ("XMN2.g", "XMP2.g"), "normal",
-         levels=(("ARMED", 0), ("HOLD", 0), ("CHARGE", 1))),
-    Loop("testbuf", "mintra_testbuf", "TOUT", ("XMIN1.g", "XMIP1.g"), "test", levels=(("TENB", 0),)),
-    Loop("inject_dump", "mintra_inject", "DUMP", ("XMF2.g",), "test", levels=(("TENB", 0),)),
+    Loop("csa", "mintra_csa", "IN", ("XM1.g",), "csa_detector", figure="csa_pm_deg"),
+    Loop("csa_test", "mintra_csa", "IN", ("XM1.g",), "csa_test", figure="csa_pm_deg"),
+    Loop("shaper_ref", "mintra_shaper", "REF", ("XMR1.g",), "shaper"),
+    Loop("shaper_stage1", "mintra_shaper", "FB", ("XM1A.g",), "shaper"),
+    Loop("shaper_sallen_key", "mintra_shaper", "OUT", ("XRF2", "XCS1"), "shaper"),
+    Loop("shaper_holder", "mintra_shaper", "VINT", ("XMHS.g",), "shaper"),
+    Loop("testbuf", "mintra_testbuf", "TOUT", ("XMIN1.g", "XMIP1.g"), "testbuf", levels=(("TENB", 0),)),
+    Loop("inject_dump", "mintra_inject", "DUMP", ("XMF2.g",), "inject", levels=(("TENB", 0),)),
 )
 
 # Cells that hold a feedback amplifier, each of which needs at least one loop above
-AMPLIFIER_CELLS = ("mintra_csa", "mintra_shaper", "mintra_stretcher", "mintra_testbuf", "mintra_inject")
+AMPLIFIER_CELLS = ("mintra_csa", "mintra_shaper", "mintra_testbuf", "mintra_inject")
 
 SWEEP = "dec 20 10m 10g"
 MOS_PINS = {"d": 0, "g": 1, "s": 2, "b": 3}
@@ -197,101 +227,45 @@ def copy_cell(lines, loops, name):
     return [" ".join(header)] + lines[1:]
 
 
-# Channel and fixtures
+# Fixtures
 
-def channel_text(cells, fixture):
-    """The channel subcircuit for a fixture, with the broken cells and the idle sequencer."""
-    lines = CHANNEL.read_text().replace("${ROOT}", str(ROOT)).replace("$ROOT", str(ROOT))
-    lines = subcircuits(lines).get("mintra_channel")
-    if not lines:
-        raise LoopError(f"{CHANNEL} holds no subcircuit mintra_channel")
-    out = []
-    seen = {}
-    for line in lines:
-        words = tokens(line)
-        if words[0].lower() == ".subckt":
-            words[1] = f"mintra_channel_{fixture}"
-        elif words[0][0].lower() == "x":
-            last = model_index(words)
-            model = words[last].lower()
-            if model == "mintra_sequencer_io":
-                words = words[:last + 1]
-            elif model in cells:
-                seen.setdefault(model, []).append(words[0].lower())
-                words[last] = cells[model]
-        out.append(" ".join(words))
-    for cell in cells:
-        if len(seen.get(cell, [])) != 1:
-            raise LoopError(f"the channel must hold exactly one instance of {cell}")
-    return out, {cell: names[0] for cell, names in seen.items()}
-
-
-def sequencer_idle():
-    """The idle wrapper of the sequencer, which the enc bench uses too: an AC analysis needs no co-simulation."""
-    path = ROOT / "netlist" / "mintra_sequencer_idle.spice"
-    if not path.exists():
-        raise LoopError(f"missing {path}")
-    text = path.read_text()
-    if "mintra_sequencer_io" not in subcircuits(text):
-        raise LoopError(f"{path.name} holds no subcircuit mintra_sequencer_io")
-    return text.splitlines()
-
-
-def fixture_lines(name, fixture, subckt_ports):
-    """Sources and loads around one channel, as the whole-channel benches drive it."""
-    node = {port: f"{name}_{port.lower()}" for port in subckt_ports} | {"VSS": "0"}
-    high = {"RST_N"} | ({"TEST_EN"} if fixture.test_mode else set())
-    lines = [f"* Fixture {name}",
-             f"vvdd_{name} {node['VDD']} 0 {{vdd}}", f"vvddpa_{name} {node['VDDPA']} 0 {{vdd}}",
-             f"vvbl_{name} {name}_vbl_source 0 0.25", f"rvbl_{name} {name}_vbl_source {node['VBL']} 1k",
-             f"vvth_{name} {name}_vth_source 0 0.2572", f"rvth_{name} {name}_vth_source {node['VTH']} 1k",
-             f"vhigh_{name} {name}_high 0 {{vdd}}",
-             f"iical_{name} {node['ICAL']} 0 0"]
-    if fixture.detector:
-        lines += [f"cdet_{name} {node['IN']} 0 150f", f"ileak_{name} {node['IN']} 0 1p"]
-    digital = ["RST", "CLK", "RST_N", "TEST_EN", "START", "LOWRANGE_IN", "SEL_IN"]
-    digital += [port for port in subckt_ports if port.startswith(("INJ_CYCLES", "BURST"))]
-    for port in digital:
-        level = f"{name}_high" if port in high else "0"
-        lines.append(f"rdrive_{name}_{port.lower()} {node[port]} {level} 100")
-    lines += [f"cpeak_{name} {node['PEAK']} 0 1p", f"ctout_{name} {node['TOUT']} 0 20p",
-              f"cdisc_{name} {node['DISC']} 0 20f", f"cheld_{name} {node['HELD']} 0 20f"]
-    lines.append(f"x{name} " + " ".join(node[port] for port in subckt_ports) + f" mintra_channel_{name}")
+def fixture_subcircuit(name, fixture, cells, broken):
+    """One fixture as a subcircuit of its own, so that its nets stay apart from the other fixtures'."""
+    header = cells.get(fixture.cell.lower())
+    if not header:
+        raise LoopError(f"fixture {name}: the netlist holds no subcircuit {fixture.cell}")
+    ports = [word.upper() for word in header[0].split()[2:] if "=" not in word]
+    if set(ports) != set(fixture.ports):
+        raise LoopError(f"fixture {name}: {fixture.cell} has ports {' '.join(ports)}, "
+                        f"the fixture gives {' '.join(sorted(fixture.ports))}")
+    lines = [f".subckt fixture_{name} ground", "vvdd vdd 0 {vdd}", *fixture.lines,
+             "xdut " + " ".join(fixture.ports[port] for port in ports) + f" {broken}", ".ends"]
     return lines
 
 
-def compose(loops, header, netlist, pdk_root):
+def compose(loops, header, netlist):
     """The deck, and the operating-point levels that the loop table asks for."""
     cells = subcircuits(netlist.read_text())
-    channel = subcircuits(CHANNEL.read_text().replace("$ROOT", str(ROOT))).get("mintra_channel")
-    if not channel:
-        raise LoopError(f"{CHANNEL} holds no subcircuit mintra_channel")
-    ports = [word.upper() for word in channel[0].split()[2:] if "=" not in word]
-
     deck = ["MINTRA loop gain", f".include {header}", f".include {netlist}"]
-    if "sky130_fd_sc_hd__buf_2" not in cells:
-        deck.append(f".include {pathlib.Path(pdk_root) / STDCELLS}")
-    deck += sequencer_idle()
 
-    # Build one channel per fixture around its broken cells
+    # Build each fixture around its copy of the cell with that fixture's loops broken
     probes = {}
     levels = {}
-    for fixture in sorted({loop.fixture for loop in loops}):
-        if fixture not in FIXTURES:
-            raise LoopError(f"unknown fixture {fixture}")
-        here = [loop for loop in loops if loop.fixture == fixture]
-        copies = {}
-        for cell in sorted({loop.cell.lower() for loop in here}):
-            if cell not in cells:
-                raise LoopError(f"{netlist.name} holds no subcircuit {cell}")
-            name = f"{cell}_{fixture}_loops"
-            deck += copy_cell(cells[cell], [loop for loop in here if loop.cell.lower() == cell], name)
-            copies[cell] = name
-        text, instances = channel_text(copies, fixture)
-        deck += text
-        deck += fixture_lines(fixture, FIXTURES[fixture], ports)
+    for name in sorted({loop.fixture for loop in loops}):
+        if name not in FIXTURES:
+            raise LoopError(f"unknown fixture {name}")
+        fixture = FIXTURES[name]
+        here = [loop for loop in loops if loop.fixture == name]
+        if any(loop.cell.lower() != fixture.cell.lower() for loop in here):
+            raise LoopError(f"fixture {name} holds {fixture.cell}, not every loop's cell")
+        if fixture.cell.lower() not in cells:
+            raise LoopError(f"{netlist.name} holds no subcircuit {fixture.cell}")
+        broken = f"{fixture.cell.lower()}_{name}_loops"
+        deck += copy_cell(cells[fixture.cell.lower()], here, broken)
+        deck += fixture_subcircuit(name, fixture, cells, broken)
+        deck.append(f"x{name} 0 fixture_{name}")
         for loop in here:
-            path = f"x{fixture}.{instances[loop.cell.lower()]}"
+            path = f"x{name}.xdut"
             probes[loop.name] = (f"v({path}.loop_{loop.name})", f"v.{path}.vloop_{loop.name}",
                                  f"i.{path}.iloop_{loop.name}")
             for net, level in loop.levels:
@@ -303,17 +277,35 @@ def compose(loops, header, netlist, pdk_root):
     deck.append("save " + " ".join(saves + list(levels)))
     if levels:
         deck += ["op", "wrdata levels.dat " + " ".join(levels)]
-    for loop in loops:
-        deck += probe_commands(loop.name, *probes[loop.name], SWEEP)
+    for group in rounds(loops):
+        deck += probe_commands([(loop.name, *probes[loop.name]) for loop in group], SWEEP)
     deck += ["quit", ".endc", ".end"]
     return "\n".join(deck) + "\n", levels
 
 
-def probe_commands(name, node, source, current, sweep):
-    """Control lines for the voltage run and the current run of one probe."""
-    return [f"alter @{source}[acmag]=1", f"ac {sweep}", f"wrdata {name}_voltage.dat {node} {source}#branch",
-            f"alter @{source}[acmag]=0", f"alter @{current}[acmag]=1", f"ac {sweep}",
-            f"wrdata {name}_current.dat {node} {source}#branch", f"alter @{current}[acmag]=0"]
+def rounds(loops):
+    """Groups of loops, at most one from each fixture, that can be probed in the same runs.
+
+    Every AC analysis solves the operating point again, which is most of its time, and fixtures
+    share no net, so one probe of each fixture is driven at once."""
+    queues = {}
+    for loop in loops:
+        queues.setdefault(loop.fixture, []).append(loop)
+    groups = []
+    while any(queues.values()):
+        groups.append([queue.pop(0) for queue in queues.values() if queue])
+    return groups
+
+
+def probe_commands(probes, sweep):
+    """Control lines for the voltage run and the current run of a group of probes in separate fixtures."""
+    lines = [f"alter @{source}[acmag]=1" for _, _, source, _ in probes] + [f"ac {sweep}"]
+    lines += [f"wrdata {name}_voltage.dat {node} {source}#branch" for name, node, source, _ in probes]
+    lines += [f"alter @{source}[acmag]=0" for _, _, source, _ in probes]
+    lines += [f"alter @{current}[acmag]=1" for _, _, _, current in probes] + [f"ac {sweep}"]
+    lines += [f"wrdata {name}_current.dat {node} {source}#branch" for name, node, source, _ in probes]
+    lines += [f"alter @{current}[acmag]=0" for _, _, _, current in probes]
+    return lines
 
 
 # Loop-gain arithmetic
@@ -446,11 +438,10 @@ def check_levels(path, levels, vdd):
 def run(loops, folder, timeout):
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    pdk_root = os.environ.get("PDK_ROOT", "")
     for path in (header, netlist):
         if not path.exists():
             raise LoopError(f"missing {path}")
-    deck, levels = compose(loops, header, netlist, pdk_root)
+    deck, levels = compose(loops, header, netlist)
     if loops == LOOPS:
         covered = {loop.cell.lower() for loop in loops}
         missing = [cell for cell in AMPLIFIER_CELLS if cell not in covered]

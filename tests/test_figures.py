@@ -94,18 +94,6 @@ def test_compression_refuses_a_missing_half_scale():
         figures.compression_percent(0.6, 0.0)
 
 
-def test_threshold_from_trials_in_any_order():
-    trials = [(600, True), (0, False), (300, False), (450, True), (375, False)]
-    assert figures.threshold_from_trials(trials) == pytest.approx(412.5)
-    assert figures.threshold_from_trials(list(reversed(trials))) == pytest.approx(412.5)
-
-
-@pytest.mark.parametrize("trials", [[], [(600, True)], [(0, False), (100, False)], [(300, True), (400, False)]])
-def test_threshold_refuses_trials_that_do_not_bracket(trials):
-    with pytest.raises(MeasureError):
-        figures.threshold_from_trials(trials)
-
-
 def test_load_refuses_missing_and_garbled_files(tmp_path):
     with pytest.raises(MeasureError):
         figures.load(tmp_path / "none.dat")
@@ -202,15 +190,6 @@ def test_enc_figures_scale_with_the_gain(tmp_path):
     assert found["enc_feedback_e"] == pytest.approx(15, rel=1e-3)
 
 
-def test_staircase_trials_mark_each_step():
-    time = np.arange(0, 40e-6, 10e-9)
-    disc = np.where((time > 21e-6) & (time < 23e-6), 1.8, 0.0)
-    disc = np.where((time > 27.5e-6) & (time < 30e-6), 1.8, disc)
-    steps = [(10e-6, 100), (16e-6, 200), (22e-6, 300), (28e-6, 400)]
-    # DISC rising at 21 us belongs to the 200 e- step, the one at 27.5 us to 300 e-.
-    assert figures.staircase_trials(time, disc, 0.9, steps) == [(100, False), (200, True), (300, True), (400, False)]
-
-
 def synthetic_readback(path, injected_scale):
     time = np.arange(0, 170e-6, 20e-9)
     shaper = np.full_like(time, 0.25)
@@ -244,26 +223,56 @@ def test_readback_refuses_a_missing_injection(tmp_path, monkeypatch):
         figures.readback_figures(tmp_path)
 
 
+def shaped(time, start, height, tau=2e-6 / 3):
+    """CR-RC3 pulse of a given peak height, starting at a given time."""
+    x = np.clip(time - start, 0, None) / tau
+    return height * (x / 3) ** 3 * np.exp(3 - x)
+
+
+def test_first_rise_interpolates_and_refuses_a_high_start():
+    time = np.linspace(0, 10e-6, 101)
+    ramp = time / 10e-6 * 1.8
+    assert figures.first_rise(time, ramp, 0.9, 1e-6, 9e-6) == pytest.approx(5e-6, rel=1e-6)
+    with pytest.raises(MeasureError, match="already above"):
+        figures.first_rise(time, ramp, 0.9, 6e-6, 9e-6)
+    with pytest.raises(MeasureError, match="no rise"):
+        figures.first_rise(time, 1.8 - ramp, 1.7, 1e-6, 9e-6)
+
+
+@pytest.mark.parametrize("offset", [0.0, 2e-3, -2e-3])
+def test_firing_charge_reads_the_level_above_its_own_baseline(offset):
+    time = np.arange(0, 20e-6, 2e-9)
+    base = 0.25 + offset
+    shaper = base + shaped(time, 10e-6, 14.4e-3)
+    # DISC rises where the shaper first passes VTH = 0.2572 V
+    disc = np.where((shaper > 0.2572) & (time < 15e-6), 1.8, 0.0)
+    found = figures.firing_charge(time, shaper, disc, 0.9, 10e-6, 20e-6, 600)
+    # 7.2 mV of a 14.4 mV pulse is 300 e-; a baseline 2 mV up needs 2 mV less, so 83 e- fewer
+    assert found == pytest.approx((7.2e-3 - offset) / 14.4e-3 * 600, abs=1)
+
+
+def test_firing_charge_refuses_a_pulse_that_never_fires():
+    time = np.arange(0, 20e-6, 10e-9)
+    shaper = 0.25 + shaped(time, 10e-6, 5e-3)
+    with pytest.raises(MeasureError, match="no rise"):
+        figures.firing_charge(time, shaper, np.zeros_like(time), 0.9, 10e-6, 20e-6, 600)
+
+
 def test_mc_figures_of_a_synthetic_sample(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.62")
-    time = np.arange(0, 131e-6, 20e-9)
-    shaper = np.full_like(time, 0.25)
+    time = np.arange(0, 61e-6, 2e-9)
+    shaper = 0.25 + shaped(time, 10e-6, 14.4e-3)
     peak = np.full_like(time, 0.24)
-    disc = np.zeros_like(time)
+    disc = np.where((shaper > 0.2536) & (time < 16e-6), 1.62, 0.0)
     first_stage = np.full_like(time, 0.44)
-    # The staircase fires from 350 e- on, at 10 + 6k us; then 600 e- at 82 us.
-    for start, charge in figures.MC_STAIRCASE:
-        if charge >= 350:
-            disc = np.where((time > start + 1e-6) & (time < start + 2e-6), 1.62, disc)
-    disc = np.where((time > 83e-6) & (time < 85e-6), 1.62, disc)
-    peak = np.where((time > 98e-6) & (time < 106e-6), 0.25 + 0.3, peak)
-    peak = np.where(time > 123e-6, 0.25 + 0.594, peak)
-    first_stage += 0.5 * np.exp(-((time - 122.5e-6) / 0.5e-6) ** 2)
+    peak = np.where((time > 29e-6) & (time < 37e-6), 0.25 + 0.3, peak)
+    peak = np.where(time > 54e-6, 0.25 + 0.594, peak)
+    first_stage += 0.5 * np.exp(-((time - 52.5e-6) / 0.5e-6) ** 2)
     write_columns(tmp_path / "mc.dat", {"time": time, "v(xdut.shaper)": shaper, "v(peak)": peak, "v(disc)": disc,
                                          "v(held)": np.zeros_like(time), "v(xdut.xshaper.v1)": first_stage})
     found = figures.mc_figures(tmp_path)
     assert (found["hits_zero"], found["hits_600"]) == (0, 1)
-    assert found["threshold_e"] == pytest.approx(325)
-    assert found["compression_pct"] == pytest.approx(1.0)
+    assert found["threshold_e"] == pytest.approx(150, abs=1)
+    assert found["compression_pct"] == pytest.approx(1.0, abs=1e-3)
     assert found["first_stage_rest_v"] == pytest.approx(0.44, abs=1e-3)
     assert found["first_stage_peak_v"] == pytest.approx(0.94, abs=1e-3)

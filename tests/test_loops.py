@@ -242,8 +242,8 @@ def test_ideal_loop_through_ngspice(tmp_path):
     loop = Loop("ideal", "ideal", "IN", ("gint.3", "rin"), "normal")
     cell = loops.copy_cell(loops.subcircuits(IDEAL.replace("{cpole}", str(cpole)))["ideal"], [loop], "ideal_loops")
     deck = ["ideal loop", *cell, "x1 top ideal_loops", "rtop top 0 1meg", ".control", "set wr_singlescale",
-            "set wr_vecnames", *loops.probe_commands(loop.name, "v(x1.loop_ideal)", "v.x1.vloop_ideal",
-                                                       "i.x1.iloop_ideal", "dec 40 1k 100meg"),
+            "set wr_vecnames", *loops.probe_commands([(loop.name, "v(x1.loop_ideal)", "v.x1.vloop_ideal",
+                                                        "i.x1.iloop_ideal")], "dec 40 1k 100meg"),
             "quit", ".endc", ".end"]
     (tmp_path / "ideal.sp").write_text("\n".join(deck) + "\n")
     print("ngspice on an ideal integrator and loaded pole")
@@ -263,3 +263,51 @@ def test_ideal_loop_through_ngspice(tmp_path):
     worst, at = loops.margin(frequency, gain)
     assert worst == pytest.approx(expected, abs=1)
     assert at == pytest.approx(omega / (2 * math.pi), rel=0.01)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_probes_of_separate_fixtures_run_together(tmp_path):
+    fast, slow = Loop("fast", "ideal", "IN", ("gint.3", "rin"), "one"), Loop("slow", "ideal", "IN", ("gint.3", "rin"), "two")
+    deck = ["two ideal loops"]
+    for loop, cpole in ((fast, 0.1e-9), (slow, 2e-9)):
+        deck += loops.copy_cell(loops.subcircuits(IDEAL.replace("{cpole}", str(cpole)))["ideal"], [loop], loop.name)
+        deck += [f"x{loop.name} top_{loop.name} {loop.name}", f"rtop_{loop.name} top_{loop.name} 0 1meg"]
+    probes = [(loop.name, f"v(x{loop.name}.loop_{loop.name})", f"v.x{loop.name}.vloop_{loop.name}",
+               f"i.x{loop.name}.iloop_{loop.name}") for loop in (fast, slow)]
+    deck += [".control", "set wr_singlescale", "set wr_vecnames", *loops.probe_commands(probes, "dec 40 1k 100meg"),
+             "quit", ".endc", ".end"]
+    (tmp_path / "two.sp").write_text("\n".join(deck) + "\n")
+    print("ngspice on two ideal loops probed in the same runs")
+    done = subprocess.run(["ngspice", "-b", "two.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    # Each loop reads its own closed form, so the other probe does not disturb it
+    margins = {}
+    for loop, cpole in ((fast, 0.1e-9), (slow, 2e-9)):
+        frequency, gain = loops.loop_gain(loops.read_complex(tmp_path / f"{loop.name}_voltage.dat"),
+                                          loops.read_complex(tmp_path / f"{loop.name}_current.dat"))
+        tau = cpole * 500
+        s = 2j * math.pi * frequency
+        assert np.allclose(gain, 0.5e6 / s / (1 + s * tau), rtol=1e-3)
+        margins[loop.name] = loops.margin(frequency, gain)[0]
+    assert margins["fast"] > margins["slow"] + 10
+
+
+def test_rounds_take_one_loop_of_each_fixture():
+    table = (Loop("a", "x", "N", ("X1.g",), "one"), Loop("b", "x", "M", ("X1.g",), "one"),
+             Loop("c", "y", "N", ("X1.g",), "two"), Loop("d", "x", "P", ("X1.g",), "one"))
+    groups = loops.rounds(table)
+    assert [[loop.name for loop in group] for group in groups] == [["a", "c"], ["b"], ["d"]]
+    for group in groups:
+        assert len({loop.fixture for loop in group}) == len(group)
+
+
+def test_fixture_with_wrong_ports_raises():
+    cells = loops.subcircuits(CELL)
+    fixture = loops.Fixture("amp", {"VDD": "vdd", "VSS": "0", "IN": "in"})
+    with pytest.raises(LoopError, match="has ports"):
+        loops.fixture_subcircuit("amp_fixture", fixture, cells, "amp_loops")
+    fixture = loops.Fixture("amp", {"VDD": "vdd", "VSS": "0", "IN": "in", "OUT": "out"}, ("cload out 0 1p",))
+    lines = loops.fixture_subcircuit("amp_fixture", fixture, cells, "amp_loops")
+    assert lines[0] == ".subckt fixture_amp_fixture ground"
+    assert "xdut vdd 0 in out amp_loops" in lines
