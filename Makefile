@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 corner_args = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: all netlist rtl sim mc noise inl readback loops startup power droop logic test signoff pending core thscan datasheet clean
+.PHONY: all netlist rtl sim mc noise inl readback loops startup power droop psrr logic test signoff pending crossings core thscan datasheet clean
 
 all: netlist rtl
 
@@ -32,6 +32,10 @@ mc:
 
 logic:
 	$(PYTHON) scripts/logic_bench.py build/logic
+
+# Run the short benches at the crossings outside CI and rewrite doc/crossings.rst
+crossings: netlist rtl
+	$(PYTHON) scripts/crossings.py --jobs $(or $(JOBS),4)
 
 # Print the run times and the pending list whatever the verdict, then return it
 test: netlist rtl

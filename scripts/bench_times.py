@@ -7,6 +7,10 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
+# Seconds of one thread a run may take, by bench
+BUDGET = {"enc": 20, "startup": 20, "power": 20, "droop": 20, "psrr": 20, "loops": 60, "sim": 30, "inl": 60,
+          "readback": 120, "mc": 45, "model": 120, "logic": 30, "flow": 300}
+
 
 def run_seconds(folder):
     """Seconds from a run's first file to its last log, or None when the run left no log."""
@@ -37,11 +41,18 @@ def main():
         print(f"bench_times: no finished run in {spec}", file=sys.stderr)
         sys.exit(1)
 
-    print("bench        runs  longest (s)  total (s)  longest run   (wall time of each run)")
+    print("bench        runs  longest (s)  budget (s)  total (s)  longest run   (wall time of each run)")
+    over = []
     for bench, runs in times.items():
         point, longest = max(runs, key=lambda item: item[1])
         total = sum(seconds for _, seconds in runs)
-        print(f"{bench:12s} {len(runs):4d} {longest:12.1f} {total:10.1f}  {point}")
+        budget = BUDGET.get(bench)
+        shown = f"{budget:10d}" if budget else "      none"
+        print(f"{bench:12s} {len(runs):4d} {longest:12.1f} {shown}  {total:9.1f}  {point}")
+        if budget and longest > budget:
+            over.append(bench)
+    grand = sum(seconds for runs in times.values() for _, seconds in runs)
+    print(f"all runs: {grand / 60:.1f} minutes of run time; over budget: {', '.join(over) or 'none'}")
 
 
 if __name__ == "__main__":

@@ -16,6 +16,7 @@ CONFIG = ROOT / "signoff" / "mintra.toml"
 COMBINED = "sky130A/libs.tech/combined"
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VDD_RANGE = (1.62, 1.98)
+PASSIVES = ("low", "typ", "high")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?\d[\d.]*(?:e[-+]?\d+)?|-?nan|-?inf)\s*$", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|could not find|"
                    r"message: .*(failed to|cannot open|mismatched)|already run and can not be reused", re.I)
@@ -34,8 +35,8 @@ def corner_table():
     return {entry["process"]: entry for entry in corners}
 
 
-def resolve(process, vdd=None, temp=None):
-    """The locked corner of a process, with the supply and temperature given in place of its own."""
+def resolve(process, vdd=None, temp=None, passives=None):
+    """The locked corner of a process, with the supply, temperature and passive corner given in place of its own."""
     table = corner_table()
     if process not in table:
         raise BenchError(f"unknown corner {process!r}: use one of {', '.join(sorted(table))}")
@@ -44,6 +45,10 @@ def resolve(process, vdd=None, temp=None):
         corner["vdd"] = float(vdd)
     if temp is not None:
         corner["temp"] = float(temp)
+    if passives is not None:
+        if passives not in PASSIVES:
+            raise BenchError(f"unknown passive corner {passives!r}: use one of {', '.join(PASSIVES)}")
+        corner["res"] = corner["cap"] = passives
     if not VDD_RANGE[0] - 1e-9 <= corner["vdd"] <= VDD_RANGE[1] + 1e-9:
         raise BenchError(f"supply {corner['vdd']} V is outside {VDD_RANGE[0]} to {VDD_RANGE[1]} V")
     if not 0 <= corner["temp"] <= 85:
@@ -112,15 +117,21 @@ def spice_options():
     return tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
 
 
+def header_lines(corner, pdk_root, seed):
+    """Models, options, temperature and supply of a corner."""
+    return [model_lines(corner, pdk_root, seed is not None), f".option seed={seed or 1} {spice_options()}",
+            f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+
+
+def cell_lines(netlists, pdk_root):
+    return [f".include {path}" for path in netlists] + [f".include {pathlib.Path(pdk_root) / STDCELLS}"]
+
+
 def compose(deck, corner, pdk_root, seed, netlists, folder):
     """The deck with models, cells, supply and temperature, as one text."""
     lines = link_cosim(list(inline(deck)), folder)
     title, rest = lines[0], lines[1:]
-    cells = [f".include {path}" for path in netlists]
-    cells.append(f".include {pathlib.Path(pdk_root) / STDCELLS}")
-    header = [model_lines(corner, pdk_root, seed is not None), f".option seed={seed or 1} {spice_options()}",
-              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    return "\n".join([title, *header, *cells, *rest]) + "\n"
+    return "\n".join([title, *header_lines(corner, pdk_root, seed), *cell_lines(netlists, pdk_root), *rest]) + "\n"
 
 
 def parse(text):
@@ -148,28 +159,59 @@ def bench_entry(name):
         raise BenchError(f"missing {CONFIG}")
     for entry in tomllib.loads(CONFIG.read_text()).get("bench", []):
         if entry.get("name") == name:
-            if "deck" not in entry:
-                raise BenchError(f"bench {name} is a command bench, not a deck")
-            return ROOT / entry["deck"], entry.get("post")
+            if "deck" in entry:
+                return ROOT / entry["deck"], entry.get("post")
+            if "command" in entry and "cell" in entry:
+                return None, entry["command"]
+            raise BenchError(f"bench {name} is neither a deck nor a command over cells")
     raise BenchError(f"no bench {name} in {CONFIG.name}")
 
 
-def run(bench, process, vdd=None, temp=None, seed=None, folder=None, timeout=900):
+def run_command(command, corner, pdk_root, seed, netlists, folder, timeout):
+    """A command bench in its folder, with the header and cells that it includes; returns (figures, seconds)."""
+    (folder / "header.spice").write_text("\n".join(header_lines(corner, pdk_root, seed)) + "\n")
+    # Write the cells out, because a command reads their subcircuits from this file
+    cells = [path.read_text() for path in netlists] + [f".include {pathlib.Path(pdk_root) / STDCELLS}"]
+    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
+    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+                                "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_VDD": str(corner["vdd"]),
+                                "SIGNOFF_TEMP": str(corner["temp"]), "SIGNOFF_PROCESS": corner["process"],
+                                "SIGNOFF_SEED": str(seed or "")}
+    start = time.monotonic()
+    try:
+        done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], cwd=ROOT, capture_output=True,
+                              text=True, env=environment, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{command} ran longer than {timeout} s") from None
+    seconds = time.monotonic() - start
+    (folder / "command.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"{command} failed: {done.stderr.strip()[-500:] or done.stdout.strip()[-500:]}")
+    figures = parse(done.stdout)
+    if not figures:
+        raise BenchError(f"{command} printed no figure; see {folder / 'command.log'}")
+    return figures, seconds
+
+
+def run(bench, process, vdd=None, temp=None, seed=None, folder=None, timeout=900, passives=None):
     """Run a bench at a corner in its own folder; returns (figures, seconds)."""
     deck, post = bench_entry(bench)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")
-    corner = resolve(process, vdd, temp)
+    corner = resolve(process, vdd, temp, passives)
     netlists = sorted((ROOT / "build" / "netlist").resolve().glob("*.spice"))
     if not netlists:
         raise BenchError("no cell netlists in build/netlist: run make netlist")
-    if not deck.exists():
-        raise BenchError(f"no deck {deck}")
-    label = f"{corner['process']}_{corner['vdd']:g}V_{corner['temp']:g}C" + (f"_seed{seed}" if seed else "")
+    label = f"{corner['process']}_{corner['vdd']:g}V_{corner['temp']:g}C" + (f"_{passives}_rc" if passives else "")
+    label += f"_seed{seed}" if seed else ""
     folder = pathlib.Path(folder or ROOT / "build" / "runs" / bench / label)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    if deck is None:
+        return run_command(post, corner, pdk_root, seed, netlists, folder, timeout)
+    if not deck.exists():
+        raise BenchError(f"no deck {deck}")
     (folder / "deck.sp").write_text(compose(deck, corner, pdk_root, seed, netlists, folder))
     start = time.monotonic()
     try:
@@ -204,18 +246,19 @@ def main():
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--seed", type=int, help="mismatch sample (1 or more)")
+    parser.add_argument("--passives", choices=PASSIVES, help="resistor and capacitor corner in place of the process's own")
     parser.add_argument("--check-only", action="store_true", help="check the bench, corner and kit, and run nothing")
     args = parser.parse_args()
     try:
         if args.check_only:
             if not os.environ.get("PDK_ROOT") or not pathlib.Path(os.environ["PDK_ROOT"], COMBINED).exists():
                 raise BenchError("PDK_ROOT is not set to a folder holding sky130A")
-            corner = resolve(args.corner, args.vdd, args.temp)
+            corner = resolve(args.corner, args.vdd, args.temp, args.passives)
             bench_entry(args.bench)
             print(f"run_bench: {args.bench} at {args.corner}, {corner['vdd']:g} V, {corner['temp']:g} C")
             return
         print(f"run_bench: {args.bench} at {args.corner}", flush=True)
-        figures, seconds = run(args.bench, args.corner, args.vdd, args.temp, args.seed)
+        figures, seconds = run(args.bench, args.corner, args.vdd, args.temp, args.seed, passives=args.passives)
     except BenchError as error:
         print(f"run_bench: {error}", file=sys.stderr)
         sys.exit(1)
