@@ -1,7 +1,7 @@
 MINTRA channel held-peak linearity over eight charges from 600 to 27,000 e-
 
 .include $ROOT/netlist/mintra_channel.spice
-.include $ROOT/netlist/mintra_sequencer_cosim.spice
+.include $ROOT/netlist/mintra_sequencer_idle.spice
 
 .param tq=20n echarge=1.602177e-19
 

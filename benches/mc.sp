@@ -1,7 +1,7 @@
 MINTRA channel mismatch sample: quiet window, 600 e- with its firing level, 13,500 and 27,000 e-
 
 .include $ROOT/netlist/mintra_channel.spice
-.include $ROOT/netlist/mintra_sequencer_cosim.spice
+.include $ROOT/netlist/mintra_sequencer_idle.spice
 
 .param tq=20n echarge=1.602177e-19
 * Draw the transistors from their mismatch models

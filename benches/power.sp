@@ -1,7 +1,7 @@
 MINTRA channel supply power at idle, normal mode
 
 .include $ROOT/netlist/mintra_channel.spice
-.include $ROOT/netlist/mintra_sequencer_cosim.spice
+.include $ROOT/netlist/mintra_sequencer_idle.spice
 
 * Supply and references through their source impedance
 vvdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 MINTRA channel with the detector model: 0, 600 and 27,000 e-
 
 .include $ROOT/netlist/mintra_channel.spice
-.include $ROOT/netlist/mintra_sequencer_cosim.spice
+.include $ROOT/netlist/mintra_sequencer_idle.spice
 
 .param q600=600 qfs=27000 tq=20n echarge=1.602177e-19
 
