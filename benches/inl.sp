@@ -3,7 +3,8 @@ MINTRA channel held-peak linearity over eight charges from 600 to 27,000 e-
 .include $ROOT/netlist/mintra_channel.spice
 .include $ROOT/netlist/mintra_sequencer_idle.spice
 
-.param tq=20n echarge=1.602177e-19
+* Each charge is a trapezoid 2 ns up, 16 ns flat and 2 ns down: its area is 18 ns times its height
+.param tq=18n echarge=1.602177e-19
 
 * Supply and references through their source impedance
 vvdd vdd 0 {vdd}

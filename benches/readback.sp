@@ -3,7 +3,8 @@ MINTRA test charge read back against detector-model charges of 600, 6,000 and 27
 .include $ROOT/netlist/mintra_channel.spice
 .include $ROOT/netlist/mintra_sequencer_cosim.spice
 
-.param tq=20n echarge=1.602177e-19
+* Each charge is a trapezoid 2 ns up, 16 ns flat and 2 ns down: its area is 18 ns times its height
+.param tq=18n echarge=1.602177e-19
 * Tester's current for a charge Q: ICAL = Q (Cramp + Cinj) / (Cinj T), T = 200 ns
 .param ramp_ratio=44.5 tinj=200n
 .param ical600={600*echarge*ramp_ratio/tinj} ical6k={6000*echarge*ramp_ratio/tinj} ical27k={27000*echarge*ramp_ratio/tinj}

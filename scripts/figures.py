@@ -123,6 +123,22 @@ def compression_percent(held_full, held_half):
     return abs(held_full - 2 * held_half) / (2 * held_half) * 100
 
 
+# Threshold
+
+def threshold_from_trials(trials):
+    """Threshold in electrons: the middle of the narrowest bracket between a charge that fired and one that did not."""
+    if not trials:
+        raise MeasureError("no threshold trials")
+    fired = [charge for charge, hit in trials if hit]
+    quiet = [charge for charge, hit in trials if not hit]
+    if not fired or not quiet:
+        raise MeasureError("threshold trials never bracket the firing charge")
+    high, low = min(fired), max(quiet)
+    if low >= high:
+        raise MeasureError(f"trials disagree: {low:g} e- was quiet above {high:g} e- that fired")
+    return (low + high) / 2
+
+
 # Benches
 
 def sim_figures(folder):
@@ -211,31 +227,26 @@ def enc_figures(folder, charge=600):
     return found
 
 
-def first_rise(time, value, level, start, stop):
-    """Time of the first upward crossing of a level inside a window, interpolated between samples."""
-    mask = window(time, start, stop)
-    t, v = time[mask], value[mask]
-    if v[0] > level:
-        raise MeasureError(f"already above {level:g} at {start:g} s")
-    above = np.nonzero((v[:-1] <= level) & (v[1:] > level))[0]
-    if not len(above):
-        raise MeasureError(f"no rise through {level:g} between {start:g} and {stop:g} s")
-    index = above[0]
-    return float(t[index] + (level - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index]))
+# Threshold search: start of each trial pulse, and the step that follows it in electrons
+MC_SEARCH = tuple((10e-6 + 8e-6 * index, 200 / 2 ** index) for index in range(6))
+MC_SEARCH_END = 57.5e-6
 
 
-def firing_charge(time, shaper, disc, half, start, stop, charge):
-    """Threshold in electrons from one pulse: the shaper's height above its own baseline when DISC
-    rises, over the height of the pulse's peak per electron.
+def search_trials(time, disc, qset, half, search, spacing=8e-6):
+    """(charge, fired) for each trial of the threshold search, with the search's own bookkeeping checked.
 
-    The baseline is the shaper's own, so the holder's offset is in the figure, and so are the
-    discriminator's offset and its delay on the pulse's slope."""
-    base = mean_between(time, shaper, start - 3e-6, start - 0.1e-6)
-    _, top = peak(time, shaper, start, stop)
-    if top - base <= 0:
-        raise MeasureError("the pulse has no positive peak")
-    level = value_at(time, shaper, first_rise(time, disc, half, start, stop))
-    return (level - base) / (top - base) * charge
+    The charge of a trial is QSET (thousands of electrons) during its pulse. After each trial QSET
+    must have stepped down by the step if DISC fired and up if it did not."""
+    trials = []
+    for start, _ in search:
+        charge = value_at(time, qset, start + 10e-9) * 1e3
+        trials.append((charge, rising_edges(time, disc, half, start, start + spacing - 1e-6) > 0))
+    following = [charge for charge, _ in trials[1:]] + [value_at(time, qset, MC_SEARCH_END) * 1e3]
+    for (charge, fired), (_, step), after in zip(trials, search, following):
+        expected = charge - step if fired else charge + step
+        if abs(after - expected) > 0.5:
+            raise MeasureError(f"the search went from {charge:.1f} to {after:.1f} e-, not {expected:.1f} e-")
+    return trials
 
 
 def mc_figures(folder):
@@ -243,17 +254,20 @@ def mc_figures(folder):
     time = column(data, "time")
     shaper, peak_out, disc = column(data, "v(xdut.shaper)"), column(data, "v(peak)"), column(data, "v(disc)")
     half = float(os.environ.get("SIGNOFF_VDD", "0") or 0) / 2 or disc.max() / 2
-    held_half, held_full = held_heights(time, shaper, peak_out, (26e-6, 51e-6))
+    held_half, held_full = held_heights(time, shaper, peak_out, (70e-6, 86e-6))
     first_stage = column(data, "v(xdut.xshaper.v1)")
-    _, first_stage_peak = peak(time, first_stage, 51e-6, 59e-6)
+    _, first_stage_peak = peak(time, first_stage, 86e-6, 94e-6)
+    trials = search_trials(time, disc, column(data, "v(qset)"), half, MC_SEARCH)
+    print("figures: search " + " ".join(f"{charge:.1f}:{int(hit)}" for charge, hit in trials), file=sys.stderr)
     return {
         "hits_zero": rising_edges(time, disc, half, 4e-6, 10e-6),
-        "hits_600": rising_edges(time, disc, half, 10e-6, 20e-6),
+        "hits_600": rising_edges(time, disc, half, 60e-6, 66e-6),
         "held_half_mv": held_half * 1e3,
         "held_full_mv": held_full * 1e3,
         "compression_pct": compression_percent(held_full, held_half),
-        "threshold_e": firing_charge(time, shaper, disc, half, 10e-6, 20e-6, 600),
-        "first_stage_rest_v": mean_between(time, first_stage, 48e-6, 50.9e-6),
+        "threshold_e": threshold_from_trials(trials),
+        "threshold_step_e": 2 * MC_SEARCH[-1][1],
+        "first_stage_rest_v": mean_between(time, first_stage, 83e-6, 85.9e-6),
         "first_stage_peak_v": first_stage_peak,
     }
 

@@ -229,50 +229,64 @@ def shaped(time, start, height, tau=2e-6 / 3):
     return height * (x / 3) ** 3 * np.exp(3 - x)
 
 
-def test_first_rise_interpolates_and_refuses_a_high_start():
-    time = np.linspace(0, 10e-6, 101)
-    ramp = time / 10e-6 * 1.8
-    assert figures.first_rise(time, ramp, 0.9, 1e-6, 9e-6) == pytest.approx(5e-6, rel=1e-6)
-    with pytest.raises(MeasureError, match="already above"):
-        figures.first_rise(time, ramp, 0.9, 6e-6, 9e-6)
-    with pytest.raises(MeasureError, match="no rise"):
-        figures.first_rise(time, 1.8 - ramp, 1.7, 1e-6, 9e-6)
+def test_threshold_from_trials_in_any_order():
+    trials = [(600, True), (0, False), (300, False), (450, True), (375, False)]
+    assert figures.threshold_from_trials(trials) == pytest.approx(412.5)
+    assert figures.threshold_from_trials(list(reversed(trials))) == pytest.approx(412.5)
 
 
-@pytest.mark.parametrize("offset", [0.0, 2e-3, -2e-3])
-def test_firing_charge_reads_the_level_above_its_own_baseline(offset):
-    time = np.arange(0, 20e-6, 2e-9)
-    base = 0.25 + offset
-    shaper = base + shaped(time, 10e-6, 14.4e-3)
-    # DISC rises where the shaper first passes VTH = 0.2572 V
-    disc = np.where((shaper > 0.2572) & (time < 15e-6), 1.8, 0.0)
-    found = figures.firing_charge(time, shaper, disc, 0.9, 10e-6, 20e-6, 600)
-    # 7.2 mV of a 14.4 mV pulse is 300 e-; a baseline 2 mV up needs 2 mV less, so 83 e- fewer
-    assert found == pytest.approx((7.2e-3 - offset) / 14.4e-3 * 600, abs=1)
+@pytest.mark.parametrize("trials", [[], [(600, True)], [(0, False), (100, False)], [(300, True), (400, False)]])
+def test_threshold_refuses_trials_that_do_not_bracket(trials):
+    with pytest.raises(MeasureError):
+        figures.threshold_from_trials(trials)
 
 
-def test_firing_charge_refuses_a_pulse_that_never_fires():
-    time = np.arange(0, 20e-6, 10e-9)
-    shaper = 0.25 + shaped(time, 10e-6, 5e-3)
-    with pytest.raises(MeasureError, match="no rise"):
-        figures.firing_charge(time, shaper, np.zeros_like(time), 0.9, 10e-6, 20e-6, 600)
+def synthetic_search(threshold, step=0.0, time=None):
+    """DISC and QSET of a threshold search on a channel that fires at or above a charge."""
+    time = np.arange(0, 96e-6, 10e-9) if time is None else time
+    disc, qset = np.zeros_like(time), np.full_like(time, 0.35)
+    charge = 350.0
+    for start, size in figures.MC_SEARCH:
+        qset = np.where(time >= start - 1e-6, charge / 1e3, qset)
+        fired = charge >= threshold
+        if fired:
+            disc = np.where((time > start + 1e-6) & (time < start + 2e-6), 1.62, disc)
+        charge += -size if fired else size
+        qset = np.where(time >= start + 7.2e-6, (charge + step) / 1e3, qset)
+    return time, disc, qset
+
+
+@pytest.mark.parametrize("threshold", [300.0, 412.0, 120.0])
+def test_search_closes_on_the_firing_charge(threshold):
+    time, disc, qset = synthetic_search(threshold)
+    trials = figures.search_trials(time, disc, qset, 0.81, figures.MC_SEARCH)
+    assert [charge for charge, _ in trials][:2] == [350, 150 if threshold < 350 else 550]
+    assert figures.threshold_from_trials(trials) == pytest.approx(threshold, abs=6.25)
+
+
+def test_search_refuses_bookkeeping_that_disagrees_with_disc():
+    time, disc, qset = synthetic_search(300.0, step=3.0)
+    with pytest.raises(MeasureError, match="the search went"):
+        figures.search_trials(time, disc, qset, 0.81, figures.MC_SEARCH)
 
 
 def test_mc_figures_of_a_synthetic_sample(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.62")
-    time = np.arange(0, 61e-6, 2e-9)
-    shaper = 0.25 + shaped(time, 10e-6, 14.4e-3)
+    time, disc, qset = synthetic_search(330.0)
+    shaper = np.full_like(time, 0.25)
     peak = np.full_like(time, 0.24)
-    disc = np.where((shaper > 0.2536) & (time < 16e-6), 1.62, 0.0)
     first_stage = np.full_like(time, 0.44)
-    peak = np.where((time > 29e-6) & (time < 37e-6), 0.25 + 0.3, peak)
-    peak = np.where(time > 54e-6, 0.25 + 0.594, peak)
-    first_stage += 0.5 * np.exp(-((time - 52.5e-6) / 0.5e-6) ** 2)
+    disc = np.where((time > 61e-6) & (time < 63e-6), 1.62, disc)
+    peak = np.where((time > 72e-6) & (time < 80e-6), 0.25 + 0.3, peak)
+    peak = np.where(time > 88e-6, 0.25 + 0.594, peak)
+    first_stage += 0.5 * np.exp(-((time - 87.5e-6) / 0.5e-6) ** 2)
     write_columns(tmp_path / "mc.dat", {"time": time, "v(xdut.shaper)": shaper, "v(peak)": peak, "v(disc)": disc,
-                                         "v(held)": np.zeros_like(time), "v(xdut.xshaper.v1)": first_stage})
+                                         "v(held)": np.zeros_like(time), "v(xdut.xshaper.v1)": first_stage,
+                                         "v(qset)": qset})
     found = figures.mc_figures(tmp_path)
     assert (found["hits_zero"], found["hits_600"]) == (0, 1)
-    assert found["threshold_e"] == pytest.approx(150, abs=1)
+    assert found["threshold_e"] == pytest.approx(330, abs=6.25)
+    assert found["threshold_step_e"] == pytest.approx(12.5)
     assert found["compression_pct"] == pytest.approx(1.0, abs=1e-3)
     assert found["first_stage_rest_v"] == pytest.approx(0.44, abs=1e-3)
     assert found["first_stage_peak_v"] == pytest.approx(0.94, abs=1e-3)
