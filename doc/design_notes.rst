@@ -80,35 +80,63 @@ First-stage 1/f noise
 Stretcher
 ---------
 
-Hold node collapsed in track
-   Driving the hold node straight from the amplifier's output had the wrong
-   polarity, and the node fell to ground. Track now uses the same one-way charge
-   path as the armed phase, with a 0.5 uA pull-down.
+The stretcher is split into the analog core (mintra_stretcher, 57 transistors and
+four MIM units) and its phase logic (mintra_stretcher_ctl, standard cells). The
+figures below come from the schematics in ngspice, in the block runs named, with
+the corner's models.
 
-Errors up to 12 mV
-   The uncascoded output branch had too little gain. It is now cascoded.
+Hold node 37 mV below the baseline in track
+   The first circuit tracked through the one-way charge path against a 0.5 uA
+   pull-down, so the amplifier, whose output drove a diode, needed tens of
+   millivolts of input to carry the pull-down current. The charge path is now
+   class A in track: 55 nA is drawn from the X diode and twice that from MID, so
+   the amplifier carries no current at balance. PEAK follows the shaper within
+   0.5 mV at tt (sim bench).
 
-24 mV offset at ff 85 C
-   The PMOS half of the input pair sat in triode near the 0.25 V baseline. Its
-   well moved to VDD and the NMOS cascode bias was raised.
+Peak declared while the hold node was catching up
+   A stop detector on the charge current fired as soon as the current fell, which
+   happened while the gap from track was being closed. STOP now compares a 1.5:1
+   copy of the X diode with a copy of the balance sink, so it rises only once the
+   amplifier sources 30% of the balance current, that is once the input has
+   turned. The hold latch also needs STOP to have been low while armed.
 
-HELD never rose at ff 85 C
-   An lvt stop detector could not trip. A current comparator (a 5x replica of the
-   charge diode against a 50 nA sink) replaced it.
+Offsets did not cancel between armed and hold
+   With the amplifier driving PEAK straight from its output in hold, its output
+   sat at 0.25 V in hold and near VDD - 0.6 V at the end of the armed phase, and
+   the folded cascode's finite output resistance left 2.3 mV between the two
+   phases at 600 e- (tt, block run). In hold the amplifier now keeps driving X
+   through its other output, with the mirror diode moved to the right, so both
+   phases balance at the same X level and the same input condition.
 
-Ringing in hold at ss 1.62 V
-   Regular-Vt switches were nearly off mid-range. They are lvt now, the input pair
-   is smaller, and the T-switch's middle node is split.
+Overshoot of the one-way source at low current
+   Without a standing current the X mirror turned off with a tail that grew as
+   the logarithm of time, and the hold node overshot a 600 e- peak by 1.1 mV (tt).
+   The X diode now keeps its 55 nA in the armed phase too, and a diode-connected
+   lvt device (MDI) between MID and VH makes the path one-way. Its gate is tied
+   low in hold, because PEAK's first overshoot in hold otherwise drove current
+   through it into VH (6 mV at tt).
+
+Full scale held 260 mV low at ss_cold
+   PMOS output switches between the amplifier and X could not pass X below
+   0.6 V at 1.62 V, so the charge current stopped near 0.25 uA. The switches are
+   NMOS now.
+
+Latches flipped inside one time step
+   With ngspice's default charge tolerance, steps across the edges of DISC and
+   STOP let the few-fF nodes of flip-flops and latches settle on the wrong side
+   (a hold set at the arming edge, at tt and ff_hot). The control uses NOR
+   latches with a 34 fF MIM unit on each latch net instead of edge-triggered
+   flip-flops, and the block bench runs with chgtol=1e-16 and trtol=1.
 
 Spike on IN at reset
-   The input and feedback switches overlapped and put 190 mV on IN. The switches
-   now break before they make, with delay cells on HOLD and RST.
+   The input and feedback switches overlapped and put 190 mV on IN. SAMPLE and
+   FOLLOW break before they make through the delay cell on HOLD.
 
-Wrong held value after a cold start at ff
-   From a DC operating point the latches could start in hold with PEAK near VDD,
-   and the 2 uA reset current removed only 0.84 V in 1 us. The reset now pulls
-   PEAK, the middle node and the hold node straight to VSS, which clears any state
-   within the 1 us reset that every channel bench applies at power-up.
+Reset from any starting state
+   The reset is a 2 uA current that discharges MID, VH and PEAK (3 pF in all), so
+   it takes 3 us from 1.98 V. The channel's sim bench applies a 4 us reset at
+   power-up. A 1 us read-out reset after a full-scale hold leaves VH about
+   0.3 V, and track then brings it down at the balance current.
 
 Discriminator
 -------------
@@ -188,9 +216,8 @@ Stretcher held after a reset that ended with DISC high
    while DISC was still high, with no new DISC edge. ngspice retried a time step
    across the falling edge of DISC from a rejected solution, in which the arming
    latches had flipped; their nodes hold only a few fF, so the step control did not
-   see it. The arming logic now waits for DISC to have been low for about 0.4 us,
-   and the hold waits for the stop flag to have been high for about 0.15 us, each
-   with a current-starved timer on a 50 fF MIM capacitor.
+   see it. The timers that once guarded this are gone. Each latch net of the
+   stretcher's control now carries a 34 fF MIM unit (see Stretcher).
 
 Kit models
 ----------

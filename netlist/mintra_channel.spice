@@ -12,7 +12,10 @@ xbias VDD VSS TEN IB_CSA IB_SH IB_DISC IB_STR IB_INJ IB_TB mintra_bias
 xcsa VDD VSS VDDPA IB_CSA IN CSA REP VGF mintra_csa
 xshaper VDD VSS IB_SH CSA VGF REP VBL SHAPER mintra_shaper
 xdiscrim VDD VSS IB_DISC SHAPER VTH DISC mintra_discrim
-xstretcher VDD VSS IB_STR SHAPER DISC STRETCH_RST PEAK HELD mintra_stretcher
+xstretcher VDD VSS IB_STR SHAPER S_CHARGE S_ISOLATE S_SAMPLE S_FOLLOW S_SEPARATE S_BALANCE S_DISCHARGE PEAK S_STOP
++ mintra_stretcher
+xstretcher_ctl VDD VSS DISC STRETCH_RST S_STOP S_CHARGE S_ISOLATE S_SAMPLE S_FOLLOW S_SEPARATE S_BALANCE
++ S_DISCHARGE HELD mintra_stretcher_ctl
 
 * Test mode: injection, mux and test buffer
 xinject VDD VSS IB_INJ ICAL STEER LOWRANGE RET TEN IN mintra_inject

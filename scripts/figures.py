@@ -82,6 +82,19 @@ def peak(time, value, start, stop):
     return float(t[index]), float(v[index])
 
 
+def worst_difference(time, value, reference, instants):
+    """Largest magnitude of value minus reference over a few instants."""
+    if not instants:
+        raise MeasureError("no instants to compare at")
+    return max(abs(value_at(time, value, at) - value_at(time, reference, at)) for at in instants)
+
+
+def held_error(time, held, source, start, stop, at):
+    """Held level at one instant minus the source's own peak inside a window."""
+    _, top = peak(time, source, start, stop)
+    return value_at(time, held, at) - top
+
+
 def rising_edges(time, value, level, start, stop):
     """Number of upward crossings of a level inside a window."""
     mask = window(time, start, stop)
@@ -141,6 +154,9 @@ def threshold_from_trials(trials):
 
 # Benches
 
+SIM_TRACK_INSTANTS = (10e-6, 14e-6, 18e-6, 19.9e-6)
+
+
 def sim_figures(folder):
     data = load(folder / "sim.dat")
     time = column(data, "time")
@@ -152,6 +168,10 @@ def sim_figures(folder):
     base = mean_between(time, shaper, 15e-6, 19.9e-6)
     base_fs = mean_between(time, shaper, 38e-6, 39.9e-6)
     top_time, _ = peak(time, shaper, 40e-6, 48e-6)
+    error_600 = held_error(time, peak_out, shaper, 20e-6, 30e-6, 31e-6)
+    error_fs = held_error(time, peak_out, shaper, 40e-6, 44.5e-6, 44.5e-6)
+    print(f"figures: held minus shaper peak {error_600 * 1e3:+.3f} mV at 600 e-, {error_fs * 1e3:+.3f} mV at 27,000 e-",
+          file=sys.stderr)
     return {
         "peaking_us": (top_time - 40.01e-6) * 1e6,
         "swing_fs_mv": (value_at(time, peak_out, 44.5e-6) - base_fs) * 1e3,
@@ -163,6 +183,9 @@ def sim_figures(folder):
         "held_fs": int(value_at(time, held, 44.5e-6) > half),
         "disc_at_reset": int(value_at(time, disc, 45.9e-6) > half),
         "held_after_reset": int(value_at(time, held, 58e-6) > half),
+        "track_error_mv": worst_difference(time, peak_out, shaper, SIM_TRACK_INSTANTS) * 1e3,
+        "held_error_600_mv": abs(error_600) * 1e3,
+        "held_error_fs_mv": abs(error_fs) * 1e3,
     }
 
 

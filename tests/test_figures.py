@@ -145,6 +145,10 @@ def test_sim_figures_of_a_synthetic_run(tmp_path, monkeypatch):
     assert found["hits_600"] == 1
     assert found["peak_600_mv"] == pytest.approx(14.4, abs=0.1)
     assert (found["held_600"], found["held_fs"], found["disc_at_reset"], found["held_after_reset"]) == (1, 1, 1, 0)
+    # The 600 e- pulse has begun to rise by the last track instant, 19.9 us.
+    assert found["track_error_mv"] == pytest.approx(14.4 * math.exp(-2.1 ** 2), rel=1e-3)
+    assert found["held_error_600_mv"] == pytest.approx(0, abs=0.01)
+    assert found["held_error_fs_mv"] == pytest.approx(0, abs=0.01)
 
 
 def test_sim_figures_refuse_a_missing_column(tmp_path):
@@ -267,3 +271,34 @@ def test_mc_figures_of_a_synthetic_sample(tmp_path, monkeypatch):
     assert found["compression_pct"] == pytest.approx(1.0)
     assert found["first_stage_rest_v"] == pytest.approx(0.44, abs=1e-3)
     assert found["first_stage_peak_v"] == pytest.approx(0.94, abs=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_worst_difference_picks_the_largest_magnitude(sign):
+    time = np.linspace(0, 10e-6, 1001)
+    reference = np.full_like(time, 0.25)
+    value = reference + sign * np.where(time > 6e-6, 0.8e-3, 0.3e-3)
+    assert figures.worst_difference(time, value, reference, (2e-6, 8e-6)) == pytest.approx(0.8e-3, rel=1e-6)
+    assert figures.worst_difference(time, value, reference, (8e-6, 2e-6)) == pytest.approx(0.8e-3, rel=1e-6)
+
+
+def test_worst_difference_refuses_no_instants_and_instants_outside_the_run():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        figures.worst_difference(time, time, time, ())
+    with pytest.raises(MeasureError):
+        figures.worst_difference(time, time, time, (2e-6,))
+
+
+@pytest.mark.parametrize("offset", [0.4e-3, -0.4e-3])
+def test_held_error_against_the_source_peak(offset):
+    time = np.arange(0, 30e-6, 20e-9)
+    source = 0.25 + 0.0144 * np.exp(-((time - 12e-6) / 1e-6) ** 2)
+    held = np.where(time > 12.5e-6, 0.25 + 0.0144 + offset, 0.25)
+    assert figures.held_error(time, held, source, 10e-6, 20e-6, 25e-6) == pytest.approx(offset, abs=2e-6)
+
+
+def test_held_error_refuses_a_window_without_samples():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        figures.held_error(time, time, time, 2e-6, 3e-6, 0.5e-6)

@@ -7,7 +7,8 @@ MINTRA peak stretcher block bench
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../build/netlist/mintra_stretcher.spice
-.option gmin=1e-15 reltol=1e-4 method=gear
+.include ../../build/netlist/mintra_stretcher_ctl.spice
+.option gmin=1e-15 reltol=1e-4 method=gear chgtol=1e-16 trtol=1
 
 * Pulse shape and discriminator timing
 .param vbl=0.25 tau={2u/3} arm_delay=0.3u
@@ -74,7 +75,7 @@ RARM arm_all armin 100
 CARM armin 0 5f
 
 * Reset pulses, 5 ns edges
-VRST rst 0 PWL(0 {vdd} 1u {vdd} {1u+edge} 0
+VRST rst 0 PWL(0 {vdd} 4u {vdd} {4u+edge} 0
 + {r1} 0 {r1+edge} {vdd} {r1+rw} {vdd} {r1+rw+edge} 0
 + {r2} 0 {r2+edge} {vdd} {r2+rw} {vdd} {r2+rw+edge} 0
 + {r3} 0 {r3+edge} {vdd} {r3+rw} {vdd} {r3+rw+edge} 0
@@ -87,13 +88,14 @@ VRST rst 0 PWL(0 {vdd} 1u {vdd} {1u+edge} 0
 + {r10} 0 {r10+edge} {vdd} {r10+rw} {vdd} {r10+rw+edge} 0)
 
 * Device under test, ADC and mux load on PEAK, logic load on HELD
-XDUT vdd vss ib in armin rst peak held mintra_stretcher
+XCTL vdd vss armin rst stop charge isolate sample follow separate balance discharge held mintra_stretcher_ctl
+XDUT vdd vss ib in charge isolate sample follow separate balance discharge peak stop mintra_stretcher
 CPEAK peak 0 1.02p
 CHELD held 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(shaper) v(in) v(peak) v(held) v(armin) v(rst) v(xdut.vh) v(xdut.armed) i(vdd)
+save v(vdd) v(shaper) v(in) v(peak) v(held) v(armin) v(rst) v(xdut.vh) v(xctl.armed) i(vdd)
 echo "stretcher bench: transient of ten events"
 tran 5n 200u 0 20n
 echo "stretcher bench: measuring"
@@ -191,7 +193,7 @@ echo "supply_hold_ua = $&supply_hold_ua"
 * Reset with ARM high (event 8): no flag and no arming until the next edge
 let ta = starts[7] + 4.6u
 let tb = starts[8]
-meas tran rearm_armed max v(xdut.armed) from=$&ta to=$&tb
+meas tran rearm_armed max v(xctl.armed) from=$&ta to=$&tb
 meas tran rearm_held max v(held) from=$&ta to=$&tb
 meas tran rearm_arm_high find v(armin) at=$&ta
 let rearm = (rearm_armed gt 0.5*vdd_now) + (rearm_held gt 0.5*vdd_now) gt 0
@@ -210,7 +212,7 @@ echo "track_error_mv = $&track_error_mv"
 let ta = starts[9] + 4.1u
 let tb = starts[9] + 17u
 let tc = starts[9] + 5.1u
-meas tran late_fall_armed max v(xdut.armed) from=$&ta to=$&tb
+meas tran late_fall_armed max v(xctl.armed) from=$&ta to=$&tb
 meas tran late_fall_held max v(held) from=$&ta to=$&tb
 meas tran late_fall_arm_high find v(armin) at=$&ta
 meas tran late_fall_arm_low find v(armin) at=$&tc
