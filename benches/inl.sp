@@ -26,15 +26,15 @@ iq in 0 pwl(0 0 10u 0 10.002u {600*echarge/tq} 10.018u {600*echarge/tq} 10.02u 0
 + 160u 0 160.002u {21000*echarge/tq} 160.018u {21000*echarge/tq} 160.02u 0
 + 185u 0 185.002u {27000*echarge/tq} 185.018u {27000*echarge/tq} 185.02u 0)
 
-* Read-out resets: at power-up, then 10 us after each charge
-vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0 20u 0 20.005u {vdd} 21u {vdd} 21.005u 0
-+ 45u 0 45.005u {vdd} 46u {vdd} 46.005u 0
-+ 70u 0 70.005u {vdd} 71u {vdd} 71.005u 0
-+ 95u 0 95.005u {vdd} 96u {vdd} 96.005u 0
-+ 120u 0 120.005u {vdd} 121u {vdd} 121.005u 0
-+ 145u 0 145.005u {vdd} 146u {vdd} 146.005u 0
-+ 170u 0 170.005u {vdd} 171u {vdd} 171.005u 0
-+ 195u 0 195.005u {vdd} 196u {vdd} 196.005u 0)
+* Read-out resets: from power-up to 5 us, then 2 us from 10 us after each charge
+vrst rst_source 0 pwl(0 {vdd} 5u {vdd} 5.005u 0 20u 0 20.005u {vdd} 22u {vdd} 22.005u 0
++ 45u 0 45.005u {vdd} 47u {vdd} 47.005u 0
++ 70u 0 70.005u {vdd} 72u {vdd} 72.005u 0
++ 95u 0 95.005u {vdd} 97u {vdd} 97.005u 0
++ 120u 0 120.005u {vdd} 122u {vdd} 122.005u 0
++ 145u 0 145.005u {vdd} 147u {vdd} 147.005u 0
++ 170u 0 170.005u {vdd} 172u {vdd} 172.005u 0
++ 195u 0 195.005u {vdd} 197u {vdd} 197.005u 0)
 rrst rst_source rst 100
 
 * Normal mode: test pins low, sequencer reset at start, clock held

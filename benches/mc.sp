@@ -64,8 +64,8 @@ iq in 0 pwl(0 0 60u 0 60.002u {600*echarge/tq} 60.018u {600*echarge/tq} 60.02u 0
 + 86u 0 86.002u {27000*echarge/tq} 86.018u {27000*echarge/tq} 86.02u 0)
 
 * Read-out resets: at power-up, after the search, after the 600 e- pulse, after the half-scale hold
-vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0 58u 0 58.005u {vdd} 59u {vdd} 59.005u 0
-+ 66u 0 66.005u {vdd} 67u {vdd} 67.005u 0 80u 0 80.005u {vdd} 81u {vdd} 81.005u 0)
+vrst rst_source 0 pwl(0 {vdd} 5u {vdd} 5.005u 0 57.5u 0 57.505u {vdd} 59.5u {vdd} 59.505u 0
++ 65.5u 0 65.505u {vdd} 67.5u {vdd} 67.505u 0 80u 0 80.005u {vdd} 82u {vdd} 82.005u 0)
 rrst rst_source rst 100
 
 * Normal mode: test pins low, sequencer reset at start, clock held

@@ -14,7 +14,7 @@ rvth vth_source vth 1k
 * Detector with no charge, read-out reset low
 cdet in 0 150f
 ileak in 0 1p
-vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0)
+vrst rst_source 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
 rrst rst_source rst 100
 
 * Normal mode: test pins low, sequencer reset at start, clock held

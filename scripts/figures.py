@@ -283,7 +283,7 @@ def mc_figures(folder):
     trials = search_trials(time, disc, column(data, "v(qset)"), half, MC_SEARCH)
     print("figures: search " + " ".join(f"{charge:.1f}:{int(hit)}" for charge, hit in trials), file=sys.stderr)
     return {
-        "hits_zero": rising_edges(time, disc, half, 4e-6, 10e-6),
+        "hits_zero": rising_edges(time, disc, half, 5.5e-6, 10e-6),
         "hits_600": rising_edges(time, disc, half, 60e-6, 66e-6),
         "held_half_mv": held_half * 1e3,
         "held_full_mv": held_full * 1e3,

@@ -25,6 +25,7 @@ class Fixture:
     cell: str
     ports: dict
     lines: tuple = ()
+    inside: tuple = ()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -77,6 +78,33 @@ FIXTURES = {
                        "cin in 0 0.2p", "vin in 0 0.9")),
 }
 
+
+def stretcher_fixture(levels, drawn=None, hold=False):
+    """The stretcher core in one phase: its controls from sources, IN at the baseline, PEAK on the ADC's 1 pF.
+
+    levels holds CHARGE, ISOLATE, SAMPLE, FOLLOW, SEPARATE, BALANCE and DISCHARGE as 0 or 1. drawn
+    is a DC current taken from the hold node (armed), which sets the one-way source's operating point.
+    In hold the hold node is open, so a 1 TOhm resistor gives it its DC level. Both go inside the
+    cell's copy, because the hold node is not a port."""
+    controls = ("CHARGE", "ISOLATE", "SAMPLE", "FOLLOW", "SEPARATE", "BALANCE", "DISCHARGE")
+    ports = {"VDD": "vdd", "VSS": "0", "IB": "ib_str", "IN": "in", "PEAK": "peak", "STOP": "stop"}
+    ports |= {control: control.lower() for control in controls}
+    lines = [*bias_lines({"IB_STR"}), "vin in_source 0 0.25", "rin in_source in 1k", "cpeak peak 0 1p"]
+    lines += [f"v{control.lower()} {control.lower()} 0 {{{'vdd' if level else 0}}}"
+              for control, level in zip(controls, levels)]
+    inside = [f"idrawn VH VSS {drawn}"] if drawn else []
+    if hold:
+        inside += ["vhold hold_level VSS 0.25", "rhold VH hold_level 1t"]
+    return Fixture("mintra_stretcher", ports, tuple(lines), tuple(inside))
+
+
+FIXTURES |= {
+    "stretcher_track": stretcher_fixture((1, 0, 1, 0, 0, 1, 0)),
+    "stretcher_armed_600": stretcher_fixture((1, 1, 1, 0, 1, 1, 0), drawn="25n"),
+    "stretcher_armed_full": stretcher_fixture((1, 1, 1, 0, 1, 1, 0), drawn="2u"),
+    "stretcher_hold": stretcher_fixture((0, 1, 0, 1, 0, 1, 0), hold=True),
+}
+
 # Loop table
 # Each loop is broken at one net of its cell. The listed terminals (DEVICE, or DEVICE.PIN with
 # d g s b for transistors and 1, 2, ... by position otherwise) move to the far side, which the
@@ -89,12 +117,16 @@ LOOPS = (
     Loop("shaper_stage1", "mintra_shaper", "FB", ("XM1A.g",), "shaper"),
     Loop("shaper_sallen_key", "mintra_shaper", "OUT", ("XRF2", "XCS1"), "shaper"),
     Loop("shaper_holder", "mintra_shaper", "VINT", ("XMHS.g",), "shaper"),
+    Loop("stretcher_track", "mintra_stretcher", "VH", ("XMNH.g", "XMPH.g"), "stretcher_track"),
+    Loop("stretcher_armed_600", "mintra_stretcher", "VH", ("XMNH.g", "XMPH.g"), "stretcher_armed_600"),
+    Loop("stretcher_armed_full", "mintra_stretcher", "VH", ("XMNH.g", "XMPH.g"), "stretcher_armed_full"),
+    Loop("stretcher_hold", "mintra_stretcher", "INP", ("XMNI.g", "XMPI.g"), "stretcher_hold"),
     Loop("testbuf", "mintra_testbuf", "TOUT", ("XMIN1.g", "XMIP1.g"), "testbuf", levels=(("TENB", 0),)),
     Loop("inject_dump", "mintra_inject", "DUMP", ("XMF2.g",), "inject", levels=(("TENB", 0),)),
 )
 
 # Cells that hold a feedback amplifier, each of which needs at least one loop above
-AMPLIFIER_CELLS = ("mintra_csa", "mintra_shaper", "mintra_testbuf", "mintra_inject")
+AMPLIFIER_CELLS = ("mintra_csa", "mintra_shaper", "mintra_stretcher", "mintra_testbuf", "mintra_inject")
 
 SWEEP = "dec 20 10m 10g"
 MOS_PINS = {"d": 0, "g": 1, "s": 2, "b": 3}
@@ -243,7 +275,7 @@ def fixture_subcircuit(name, fixture, cells, broken):
     return lines
 
 
-def compose(loops, header, netlist):
+def compose(loops, header, netlist, label="loops"):
     """The deck, and the operating-point levels that the loop table asks for."""
     cells = subcircuits(netlist.read_text())
     deck = ["MINTRA loop gain", f".include {header}", f".include {netlist}"]
@@ -261,7 +293,8 @@ def compose(loops, header, netlist):
         if fixture.cell.lower() not in cells:
             raise LoopError(f"{netlist.name} holds no subcircuit {fixture.cell}")
         broken = f"{fixture.cell.lower()}_{name}_loops"
-        deck += copy_cell(cells[fixture.cell.lower()], here, broken)
+        copy = copy_cell(cells[fixture.cell.lower()], here, broken)
+        deck += copy[:-1] + list(fixture.inside) + copy[-1:]
         deck += fixture_subcircuit(name, fixture, cells, broken)
         deck.append(f"x{name} 0 fixture_{name}")
         for loop in here:
@@ -276,29 +309,15 @@ def compose(loops, header, netlist):
     saves = [node for node, _, _ in probes.values()] + [f"{source}#branch" for _, source, _ in probes.values()]
     deck.append("save " + " ".join(saves + list(levels)))
     if levels:
-        deck += ["op", "wrdata levels.dat " + " ".join(levels)]
-    for group in rounds(loops):
-        deck += probe_commands([(loop.name, *probes[loop.name]) for loop in group], SWEEP)
+        deck += ["op", f"wrdata {label}_levels.dat " + " ".join(levels)]
+    for loop in loops:
+        deck += probe_commands([(loop.name, *probes[loop.name])], SWEEP)
     deck += ["quit", ".endc", ".end"]
     return "\n".join(deck) + "\n", levels
 
 
-def rounds(loops):
-    """Groups of loops, at most one from each fixture, that can be probed in the same runs.
-
-    Every AC analysis solves the operating point again, which is most of its time, and fixtures
-    share no net, so one probe of each fixture is driven at once."""
-    queues = {}
-    for loop in loops:
-        queues.setdefault(loop.fixture, []).append(loop)
-    groups = []
-    while any(queues.values()):
-        groups.append([queue.pop(0) for queue in queues.values() if queue])
-    return groups
-
-
 def probe_commands(probes, sweep):
-    """Control lines for the voltage run and the current run of a group of probes in separate fixtures."""
+    """Control lines for the voltage run and the current run of probes that share no net."""
     lines = [f"alter @{source}[acmag]=1" for _, _, source, _ in probes] + [f"ac {sweep}"]
     lines += [f"wrdata {name}_voltage.dat {node} {source}#branch" for name, node, source, _ in probes]
     lines += [f"alter @{source}[acmag]=0" for _, _, source, _ in probes]
@@ -441,7 +460,6 @@ def run(loops, folder, timeout):
     for path in (header, netlist):
         if not path.exists():
             raise LoopError(f"missing {path}")
-    deck, levels = compose(loops, header, netlist)
     if loops == LOOPS:
         covered = {loop.cell.lower() for loop in loops}
         missing = [cell for cell in AMPLIFIER_CELLS if cell not in covered]
@@ -449,30 +467,38 @@ def run(loops, folder, timeout):
             raise LoopError(f"no loop entry for {', '.join(missing)}")
     for path in folder.glob("*.dat"):
         path.unlink()
-    (folder / "loops.sp").write_text(deck)
     if not (folder / ".spiceinit").exists():
         (folder / ".spiceinit").write_text("set ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
 
-    # Run every loop of every fixture in one ngspice session
-    print(f"loops: {len(loops)} loops in ngspice", flush=True)
+    # Run each fixture in an ngspice session of its own, because one hard operating point
+    # makes the gmin stepping of a shared one slow for every fixture
+    levels = {}
     start = time.monotonic()
-    try:
-        done = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    except FileNotFoundError:
-        raise LoopError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise LoopError(f"ngspice ran longer than {timeout} s") from None
-    (folder / "loops.log").write_text(done.stdout + done.stderr)
+    fixtures = sorted({loop.fixture for loop in loops})
+    print(f"loops: {len(loops)} loops in {len(fixtures)} fixtures", flush=True)
+    for name in fixtures:
+        deck, found = compose([loop for loop in loops if loop.fixture == name], header, netlist, name)
+        levels[name] = found
+        (folder / f"{name}.sp").write_text(deck)
+        try:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                                  timeout=timeout, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+        except FileNotFoundError:
+            raise LoopError("ngspice is not installed") from None
+        except subprocess.TimeoutExpired:
+            raise LoopError(f"ngspice ran longer than {timeout} s on fixture {name}") from None
+        (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise LoopError(f"ngspice exited with {done.returncode}; see {folder / (name + '.log')}")
+        check_log(done.stdout + done.stderr)
     print(f"loops: ngspice took {time.monotonic() - start:.1f} s", flush=True)
-    if done.returncode != 0:
-        raise LoopError(f"ngspice exited with {done.returncode}; see {folder / 'loops.log'}")
-    check_log(done.stdout + done.stderr)
 
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         raise LoopError("SIGNOFF_VDD is not set")
-    unmeasured = check_levels(folder / "levels.dat", levels, vdd)
+    unmeasured = set()
+    for name, found in levels.items():
+        unmeasured |= check_levels(folder / f"{name}_levels.dat", found, vdd)
 
     # Reduce each loop to its margin
     results = {}
@@ -484,7 +510,10 @@ def run(loops, folder, timeout):
         np.savetxt(folder / f"{loop.name}_gain.csv",
                    np.column_stack([frequency, 20 * np.log10(np.abs(gain)), np.degrees(np.angle(gain))]),
                    delimiter=",", header="frequency_hz,gain_db,phase_deg", comments="", fmt="%.6e")
-        results[loop.name] = margin(frequency, gain, loop.no_crossover)
+        try:
+            results[loop.name] = margin(frequency, gain, loop.no_crossover)
+        except LoopError as error:
+            raise LoopError(f"loop {loop.name}: {error}") from None
     return results
 
 

@@ -293,15 +293,6 @@ def test_probes_of_separate_fixtures_run_together(tmp_path):
     assert margins["fast"] > margins["slow"] + 10
 
 
-def test_rounds_take_one_loop_of_each_fixture():
-    table = (Loop("a", "x", "N", ("X1.g",), "one"), Loop("b", "x", "M", ("X1.g",), "one"),
-             Loop("c", "y", "N", ("X1.g",), "two"), Loop("d", "x", "P", ("X1.g",), "one"))
-    groups = loops.rounds(table)
-    assert [[loop.name for loop in group] for group in groups] == [["a", "c"], ["b"], ["d"]]
-    for group in groups:
-        assert len({loop.fixture for loop in group}) == len(group)
-
-
 def test_fixture_with_wrong_ports_raises():
     cells = loops.subcircuits(CELL)
     fixture = loops.Fixture("amp", {"VDD": "vdd", "VSS": "0", "IN": "in"})
