@@ -21,12 +21,17 @@ module mintra_sequencer (
     output logic [7:0] HITS
 );
 
+    localparam int RESET_CYCLES  = 10;
+    localparam int SETTLE_CYCLES = 20;
+    localparam int ENTRY_CYCLES  = 150;
     localparam int WINDOW_CYCLES = 80;
-    localparam int RETURN_CYCLES = 10;
+    localparam int RETURN_CYCLES = 200;
     localparam int GAP_CYCLES    = 150;
 
     typedef enum logic [2:0] {
         IDLE,
+        CLEAR,
+        SETTLE,
         INJECT,
         WINDOW,
         RETURN,
@@ -70,6 +75,20 @@ module mintra_sequencer (
     assign disc_high  = disc_sync[1];
     assign disc_rise  = disc_sync[1] & ~disc_sync[2];
 
+    // Count the cycles since test mode was entered, up to the input's settling time
+    logic [7:0] entry_timer;
+    logic       entry_settled;
+
+    always_ff @(posedge CLK or negedge core_reset_n)
+        if (!core_reset_n)
+            entry_timer <= '0;
+        else if (!enabled)
+            entry_timer <= '0;
+        else if (!entry_settled)
+            entry_timer <= entry_timer + 8'd1;
+
+    assign entry_settled = (entry_timer >= 8'(ENTRY_CYCLES - 2));
+
     // Sequence state and burst settings
     state_t     state, state_next;
     logic [7:0] timer, timer_next;
@@ -102,8 +121,38 @@ module mintra_sequencer (
                     inject_length_next = inject_setting;
                     remaining_next     = burst_setting;
                     hits_next          = '0;
-                    state_next         = INJECT;
-                    timer_next         = {3'b000, inject_setting - 5'd1};
+                    state_next         = CLEAR;
+                    timer_next         = 8'(RESET_CYCLES - 1);
+                    srst_next          = 1'b1;
+                end
+            end
+
+            // Clear the stretcher, whose state before a burst is unknown
+            CLEAR: begin
+                srst_next = 1'b1;
+                if (timer == 0) begin
+                    state_next = SETTLE;
+                    timer_next = 8'(SETTLE_CYCLES - 1);
+                    srst_next  = disc_high;
+                end else
+                    timer_next = timer - 8'd1;
+            end
+
+            // Hold SRST until DISC is low, then let the stretcher track and the input settle.
+            // A pulse in this wait may have armed the stretcher, so it clears it again.
+            SETTLE: begin
+                srst_next = SRST & disc_high;
+                if (SRST)
+                    timer_next = 8'(SETTLE_CYCLES - 1);
+                else if (disc_high) begin
+                    state_next = CLEAR;
+                    timer_next = 8'(RESET_CYCLES - 1);
+                    srst_next  = 1'b1;
+                end else if (timer != 0)
+                    timer_next = timer - 8'd1;
+                else if (entry_settled) begin
+                    state_next = INJECT;
+                    timer_next = {3'b000, inject_length - 5'd1};
                 end
             end
 

@@ -27,6 +27,13 @@ module channel_stub (
             join_none
     end
 
+    // Drive a pulse that no injection caused, as a hit or a tail during test mode
+    task automatic stray(input real width_ns);
+        DISC = 1'b1;
+        #(width_ns);
+        DISC = 1'b0;
+    endtask
+
     // Drive one pulse that widens with charge, or a run of short pulses
     task automatic fire(input real effective_e);
         #(delay_ns);

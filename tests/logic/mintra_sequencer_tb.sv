@@ -4,7 +4,13 @@
 
 module mintra_sequencer_tb;
 
-    localparam real PERIOD = 100.0;
+    localparam real PERIOD        = 100.0;
+    localparam int  RESET_CYCLES  = 10;
+    localparam int  SETTLE_CYCLES = 20;
+    localparam real ENTRY_NS      = 15000.0;
+    localparam int  WINDOW_CYCLES = 80;
+    localparam int  RETURN_CYCLES = 200;
+    localparam int  GAP_CYCLES    = 150;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -21,8 +27,12 @@ module mintra_sequencer_tb;
 
     int  failures = 0;
     int  held_releases = 0;
+    int  srst_rises = 0;
     real disc_fall_time = 0.0;
     real disc_rise_time = 0.0;
+    real test_en_rise_time = 0.0;
+    real busy_rise_time = 0.0;
+    real srst_fall_time = 0.0;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -38,6 +48,10 @@ module mintra_sequencer_tb;
 
     always @(negedge disc) disc_fall_time = $realtime;
     always @(posedge disc) disc_rise_time = $realtime;
+    always @(posedge test_en) test_en_rise_time = $realtime;
+    always @(posedge busy) busy_rise_time = $realtime;
+    always @(negedge srst) srst_fall_time = $realtime;
+    always @(posedge srst) srst_rises++;
 
     // Report a failed check
     task automatic fail(input string message);
@@ -64,6 +78,21 @@ module mintra_sequencer_tb;
     always @(negedge srst)
         if (rst_n === 1'b1 && disc !== 1'b0)
             fail("SRST released while DISC is high");
+
+    // Check that a burst begins with a stretcher reset alone
+    always @(posedge busy) begin
+        #0;
+        if (srst !== 1'b1 || steer !== 1'b0 || ret !== 1'b0)
+            fail("burst does not begin with SRST alone");
+    end
+
+    // Check that no injection starts while DISC is high or early after test-mode entry
+    always @(posedge steer) begin
+        if (disc !== 1'b0)
+            fail("STEER rises while DISC is high");
+        if ($realtime - test_en_rise_time < ENTRY_NS)
+            fail($sformatf("STEER rises %0.1f ns after TEST_EN", $realtime - test_en_rise_time));
+    end
 
     always @(posedge clk) begin
         #1;
@@ -118,6 +147,23 @@ module mintra_sequencer_tb;
         check(quiet, message);
     endtask
 
+    typedef enum {SETTLED, ENTRY, DISC_AT_START, DISC_IN_SETTLE} start_t;
+
+    // Enter test mode off the clock grid and raise START in the next cycle
+    task automatic enter_and_start();
+        test_en = 1'b0;
+        repeat (20) next_cycle();
+        @(negedge clk);
+        #11.9;
+        test_en = 1'b1;
+        @(negedge clk);
+        #7.1;
+        start = 1'b1;
+        repeat (3) @(posedge clk);
+        #41.3;
+        start = 1'b0;
+    endtask
+
     // Pulse START off the clock grid
     task automatic pulse_start();
         @(negedge clk);
@@ -130,12 +176,14 @@ module mintra_sequencer_tb;
 
     // Run one burst and check every edge of it
     task automatic run_burst(input string name, input int injection_setting, input int burst_setting,
-                             input real charge_e, input int chatter, input int expected_hits);
-        int injection_length, injections, cycles, gap, srst_release;
-        real ret_fall_time, srst_fall_time;
+                             input real charge_e, input int chatter, input int expected_hits,
+                             input start_t start_mode = SETTLED);
+        int injection_length, injections, cycles, gap, srst_release, clears_before;
+        real ret_fall_time, first_steer_time;
+        bit  entry_bound;
 
-        $display("burst %s: INJ_CYCLES %0d, BURST %0d, %0.0f e-, expect %0d hits",
-                 name, injection_setting, burst_setting, charge_e, expected_hits);
+        $display("burst %s: INJ_CYCLES %0d, BURST %0d, %0.0f e-, expect %0d hits, start %s",
+                 name, injection_setting, burst_setting, charge_e, expected_hits, start_mode.name());
         injection_length = (injection_setting == 0) ? 16 : injection_setting;
         injections = (burst_setting == 0) ? 16 : burst_setting;
         inj_cycles = injection_setting[3:0];
@@ -144,17 +192,59 @@ module mintra_sequencer_tb;
         stub.chatter = chatter;
 
         check(busy === 1'b0, {name, ": BUSY high before START"});
-        pulse_start();
+        clears_before = srst_rises;
+        case (start_mode)
+            ENTRY: enter_and_start();
+            DISC_AT_START:
+                fork
+                    stub.stray(1817.3);
+                    begin
+                        #203.9;
+                        pulse_start();
+                    end
+                join_any
+            DISC_IN_SETTLE:
+                fork
+                    begin
+                        @(negedge srst);
+                        #731.6;
+                        stub.stray(1217.9);
+                    end
+                    pulse_start();
+                join_any
+            default: pulse_start();
+        endcase
         wait_level(BUSY, 1'b1, 6, cycles);
-        check(steer === 1'b1, {name, ": STEER does not start with BUSY"});
         check(hits === 8'd0, {name, ": HITS not cleared by START"});
+
+        // Check the burst start: reset, DISC low, settling, and the wait after entry
+        wait_level(STEER, 1'b1, 400, cycles);
+        first_steer_time = $realtime - 1.0;
+        check(srst_rises - clears_before == ((start_mode == DISC_IN_SETTLE) ? 2 : 1),
+              $sformatf("%s: %0d stretcher resets before the first injection", name, srst_rises - clears_before));
+        entry_bound = first_steer_time - test_en_rise_time < ENTRY_NS + 3.0 * PERIOD;
+        if (start_mode == ENTRY)
+            check(entry_bound, $sformatf("%s: first injection %0.1f ns after TEST_EN", name,
+                                         first_steer_time - test_en_rise_time));
+        check(first_steer_time - srst_fall_time > SETTLE_CYCLES * PERIOD - 1.0
+              && (entry_bound || first_steer_time - srst_fall_time < SETTLE_CYCLES * PERIOD + 1.0),
+              $sformatf("%s: first injection %0.1f ns after SRST fell", name, first_steer_time - srst_fall_time));
+        if (start_mode == SETTLED)
+            check(srst_fall_time - busy_rise_time > RESET_CYCLES * PERIOD - 1.0
+                  && srst_fall_time - busy_rise_time < RESET_CYCLES * PERIOD + 1.0,
+                  $sformatf("%s: first SRST %0.1f ns wide", name, srst_fall_time - busy_rise_time));
+        if (start_mode == DISC_AT_START)
+            check(srst_fall_time - disc_fall_time > 2.0 * PERIOD - 1.0
+                  && srst_fall_time - disc_fall_time <= 3.0 * PERIOD + 1.0,
+                  $sformatf("%s: first SRST released %0.1f ns after DISC fell", name,
+                            srst_fall_time - disc_fall_time));
         srst_release = 0;
 
         for (int index = 0; index < injections; index++) begin
             if (index > 0) begin
                 wait_level(STEER, 1'b1, 600, gap);
                 gap += srst_release;
-                check(gap == ((srst_release + 1 > 150) ? srst_release + 1 : 150),
+                check(gap == ((srst_release + 1 > GAP_CYCLES) ? srst_release + 1 : GAP_CYCLES),
                       $sformatf("%s: injection %0d starts %0d cycles after RET, %0d after SRST",
                                 name, index, gap, srst_release));
             end
@@ -163,12 +253,14 @@ module mintra_sequencer_tb;
             check(cycles == injection_length,
                   $sformatf("%s: STEER width %0d cycles, expected %0d", name, cycles, injection_length));
 
-            wait_level(RET, 1'b1, 100, cycles);
-            check(cycles == 80, $sformatf("%s: peak window %0d cycles, expected 80", name, cycles));
+            wait_level(RET, 1'b1, WINDOW_CYCLES + 20, cycles);
+            check(cycles == WINDOW_CYCLES, $sformatf("%s: peak window %0d cycles, expected %0d", name, cycles,
+                                                     WINDOW_CYCLES));
             check(srst === 1'b1, {name, ": SRST not asserted with RET"});
 
-            wait_level(RET, 1'b0, 20, cycles);
-            check(cycles == 10, $sformatf("%s: RET width %0d cycles, expected 10", name, cycles));
+            wait_level(RET, 1'b0, RETURN_CYCLES + 20, cycles);
+            check(cycles == RETURN_CYCLES, $sformatf("%s: RET width %0d cycles, expected %0d", name, cycles,
+                                                     RETURN_CYCLES));
             ret_fall_time = $realtime - 1.0;
 
             // Check the SRST release against DISC
@@ -177,7 +269,6 @@ module mintra_sequencer_tb;
                 wait_level(SRST, 1'b0, 600, srst_release);
                 held_releases++;
             end
-            srst_fall_time = $realtime - 1.0;
             if (srst_release > 0)
                 check(srst_fall_time - disc_fall_time > 2.0 * PERIOD - 1.0
                       && srst_fall_time - disc_fall_time <= 3.0 * PERIOD + 1.0,
@@ -190,7 +281,7 @@ module mintra_sequencer_tb;
 
         wait_level(BUSY, 1'b0, 600, gap);
         gap += srst_release;
-        check(gap == ((srst_release + 1 > 150) ? srst_release + 1 : 150),
+        check(gap == ((srst_release + 1 > GAP_CYCLES) ? srst_release + 1 : GAP_CYCLES),
               $sformatf("%s: BUSY falls %0d cycles after the last RET", name, gap));
         check(hits === expected_hits[7:0],
               $sformatf("%s: HITS %0d, expected %0d", name, hits, expected_hits));
@@ -231,8 +322,11 @@ module mintra_sequencer_tb;
         check(steer === 1'b0 && busy === 1'b0, "activity without START");
 
         // Run bursts through the stub
+        // Hold DISC past the end of the return, as a pile-up tail would
+        stub.base_width_ns = 27000.0;
         run_burst("large", 2, 4, 27000.0, 0, 4);
         check(held_releases >= 4, "SRST was never held by a long DISC");
+        stub.base_width_ns = 1500.0;
         run_burst("empty", 2, 3, 100.0, 0, 0);
         run_burst("medium", 5, 2, 6000.0, 0, 2);
         run_burst("double", 3, 2, 6000.0, 2, 4);
@@ -301,9 +395,16 @@ module mintra_sequencer_tb;
         repeat (400) next_cycle();
         check(steer === 1'b0 && busy === 1'b0, "burst resumed without START");
 
+        $display("sequencer bench: burst start after test-mode entry and with DISC high");
+        run_burst("entry", 2, 2, 27000.0, 0, 2, ENTRY);
+        run_burst("entry quiet", 2, 1, 100.0, 0, 0, ENTRY);
+        run_burst("DISC at START", 2, 2, 6000.0, 0, 2, DISC_AT_START);
+        run_burst("DISC in the settling wait", 2, 1, 6000.0, 0, 1, DISC_IN_SETTLE);
+
         $display("sequencer bench: RST_N during a burst");
         pulse_start();
         wait_level(RET, 1'b1, 200, cycles);
+        check(cycles > WINDOW_CYCLES, "no RET in the first injection after START");
         #37.4;
         rst_n = 1'b0;
         #1;
