@@ -3,10 +3,10 @@ MINTRA test charge read back against detector-model charges of 600, 6,000 and 27
 .include $ROOT/netlist/mintra_channel.spice
 .include $ROOT/netlist/mintra_sequencer_cosim.spice
 
-.param tq=20n echarge=1.602177e-19
-* Tester's current for a charge Q: ICAL = Q (Cramp + Cinj) / (Cinj T), T = 200 ns
-.param ramp_ratio=44.5 tinj=200n
-.param ical600={600*echarge*ramp_ratio/tinj} ical6k={6000*echarge*ramp_ratio/tinj} ical27k={27000*echarge*ramp_ratio/tinj}
+* Tester's current for a charge Q: ICAL = Q (N + 1) / T, with N = 40 ramp units and T = 200 ns
+.param tq=20n echarge=1.602177e-19 ramp_units=40 tinj=200n
+.param ical600={600*echarge*(ramp_units+1)/tinj} ical6k={6000*echarge*(ramp_units+1)/tinj}
+.param ical27k={27000*echarge*(ramp_units+1)/tinj}
 
 * Supply and references through their source impedance
 vvdd vdd 0 {vdd}
@@ -16,31 +16,37 @@ rvbl vbl_source vbl 1k
 vvth vth_source 0 0.2572
 rvth vth_source vth 1k
 
-* Detector: 150 fF, 1 pA; 600, 6,000 and 27,000 e- in normal mode
+* Detector: 150 fF, 1 pA; 600, 6,000 and 27,000 e- in normal mode, each a 20 ns pulse
+* of Q/tq between 2 ns edges, so that its area is Q
 cdet in 0 150f
 ileak in 0 1p
-iq in 0 pwl(0 0 10u 0 10.002u {600*echarge/tq} 10.018u {600*echarge/tq} 10.02u 0
-+ 30u 0 30.002u {6000*echarge/tq} 30.018u {6000*echarge/tq} 30.02u 0
-+ 50u 0 50.002u {27000*echarge/tq} 50.018u {27000*echarge/tq} 50.02u 0)
+iq in 0 pwl(0 0 5u 0 5.002u {600*echarge/tq} 5.02u {600*echarge/tq} 5.022u 0
++ 20u 0 20.002u {6000*echarge/tq} 20.02u {6000*echarge/tq} 20.022u 0
++ 35u 0 35.002u {27000*echarge/tq} 35.02u {27000*echarge/tq} 35.022u 0)
 
-* Read-out resets: at power-up, then after the detector charges
-vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0 20u 0 20.005u {vdd} 21u {vdd} 21.005u 0 40u 0 40.005u {vdd} 41u {vdd} 41.005u 0
-+ 60u 0 60.005u {vdd} 61u {vdd} 61.005u 0)
+* Read-out resets: at power-up, then after each detector charge
+vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0 15u 0 15.005u {vdd} 16u {vdd} 16.005u 0
++ 30u 0 30.005u {vdd} 31u {vdd} 31.005u 0 47u 0 47.005u {vdd} 48u {vdd} 48.005u 0)
 rrst rst_source rst 100
 
-* Test mode from 70 us: one-injection bursts of 27,000, then 600, then 6,000 e-, each
-* started once the previous burst's 15 us wait is over
-* The clock runs from 79 us only, because each of its cycles costs the transient
-* about 20 time steps
-vclk clk_source 0 pulse(0 {vdd} 79u 2n 2n 48n 100n)
-rclk clk_source clk 100
+* Test mode from 55 us: TEST_EN, then START four cycles later for a burst of three
+* injections (27,000, 600 and 6,000 e-) that the sequencer spaces
 vrstn rstn_source 0 pwl(0 0 0.5u 0 0.505u {vdd})
 rrstn rstn_source rst_n 100
-vten ten_source 0 pwl(0 0 70u 0 70.005u {vdd})
+vten ten_source 0 pwl(0 0 55u 0 55.005u {vdd})
 rten ten_source test_en 100
-vstart start_source 0 pwl(0 0 80u 0 80.005u {vdd} 81u {vdd} 81.005u 0 106u 0 106.005u {vdd} 107u {vdd} 107.005u 0
-+ 132u 0 132.005u {vdd} 133u {vdd} 133.005u 0)
+vstart start_source 0 pwl(0 0 55.43u 0 55.435u {vdd} 55.93u {vdd} 55.935u 0)
 rstart start_source start 100
+
+* Clock from 54 us with 1.8 ns edges, rising at 54.025 us + k 100 ns. A marker source puts
+* a breakpoint 0.2 ns after every rising crossing, so that the bridge into the sequencer
+* sees each edge at the same delay while the time step grows freely in between.
+bclk clk_source 0 v = time < 54u ? 0 : {vdd/2}*(1+tanh(20*sin(2*pi*10meg*(time-54u)-pi/2)))
+rclk clk_source clk 100
+vmark mark 0 pwl(0 0 54.0252u 0 54.1252u 1 54.2252u 0) r=54.0252u
+rmark mark 0 1k
+
+* Settings: INJ_CYCLES 2, BURST 3, high range, PEAK on TOUT
 rinj0 inj0 0 100
 vinj1 inj1_source 0 {vdd}
 rinj1 inj1_source inj1 100
@@ -48,15 +54,17 @@ rinj2 inj2 0 100
 rinj3 inj3 0 100
 vburst0 burst0_source 0 {vdd}
 rburst0 burst0_source burst0 100
-rburst1 burst1 0 100
+vburst1 burst1_source 0 {vdd}
+rburst1 burst1_source burst1 100
 rburst2 burst2 0 100
 rburst3 burst3 0 100
 rlow lowrange_in 0 100
 vsel sel_source 0 {vdd}
 rsel sel_source sel_in 100
-* The tester forces ICAL from its own supply; it changes only between injections
+
+* The tester forces ICAL from its own supply, and changes it after each return
 vtester tester 0 {vdd}
-iical tester ical pwl(0 0 75u 0 75.1u {ical27k} 100u {ical27k} 100.1u {ical600} 126u {ical600} 126.1u {ical6k})
+iical tester ical pwl(0 0 56u 0 56.1u {ical27k} 103u {ical27k} 103.1u {ical600} 149u {ical600} 149.1u {ical6k})
 
 * Loads: ADC on PEAK, tester on TOUT, logic on the flags
 cpeak peak 0 1p
@@ -73,8 +81,8 @@ xdut vdd 0 vddpa in vbl vth ical rst clk rst_n test_en start inj0 inj1 inj2 inj3
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.shaper) v(peak) v(xdut.steer) v(held)
-tran 10n 141u 0 100n
-wrdata readback.dat v(xdut.shaper) v(peak) v(xdut.steer) v(held)
+save v(xdut.shaper) v(peak) v(xdut.steer) v(xdut.ret) v(xdut.xinject.ramp) v(held)
+tran 10n 170u 0 45n
+wrdata readback.dat v(xdut.shaper) v(peak) v(xdut.steer) v(xdut.ret) v(xdut.xinject.ramp) v(held)
 .endc
 .end

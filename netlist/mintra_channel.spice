@@ -8,7 +8,7 @@
 + DISC HELD PEAK TOUT BUSY HITS0 HITS1 HITS2 HITS3 HITS4 HITS5 HITS6 HITS7
 
 * Bias and signal chain
-xbias VDD VSS TEN IB_CSA IB_SH IB_DISC IB_STR IB_INJ IB_TB mintra_bias
+xbias VDD VSS VDD IB_CSA IB_SH IB_DISC IB_STR IB_INJ IB_TB mintra_bias
 xcsa VDD VSS VDDPA IB_CSA IN CSA REP VGF mintra_csa
 xshaper VDD VSS IB_SH CSA VGF REP VBL SHAPER mintra_shaper
 xdiscrim VDD VSS IB_DISC SHAPER VTH DISC mintra_discrim

@@ -25,7 +25,7 @@ module mintra_sequencer (
     localparam int SETTLE_CYCLES = 20;
     localparam int ENTRY_CYCLES  = 150;
     localparam int WINDOW_CYCLES = 80;
-    localparam int RETURN_CYCLES = 200;
+    localparam int RETURN_CYCLES = 230;
     localparam int GAP_CYCLES    = 150;
 
     typedef enum logic [2:0] {

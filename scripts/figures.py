@@ -281,30 +281,110 @@ def inl_figures(folder):
     return found
 
 
-READBACK_DETECTOR = {600: 10e-6, 6000: 30e-6, 27000: 50e-6}
+READBACK_DETECTOR = {600: 5e-6, 6000: 20e-6, 27000: 35e-6}
 READBACK_INJECTED = (27000, 600, 6000)
+READBACK_TEST_EN = 55e-6
+READBACK_ICAL_SET = (56.1e-6, 103.1e-6, 149.1e-6)
+READBACK_STEER = 200e-9
+READBACK_SETTLE = 5e-6
+
+
+def edges(time, value, level, start=None):
+    """(rising, falling) crossing times of a level, linearly interpolated, after a start time."""
+    above = value > level
+    if start is not None:
+        above = above & (time > start)
+    found = ([], [])
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        share = (level - value[index]) / (value[index + 1] - value[index])
+        found[0 if above[index + 1] else 1].append(float(time[index] + share * (time[index + 1] - time[index])))
+    return found
+
+
+def pulses(time, value, level, start):
+    """(start, stop) of each pulse above a level after a start time; a pulse still high at the end fails."""
+    rising, falling = edges(time, value, level, start)
+    if len(falling) != len(rising) or any(stop <= begin for begin, stop in zip(rising, falling)):
+        raise MeasureError(f"{len(rising)} rising and {len(falling)} falling edges do not pair into pulses")
+    return list(zip(rising, falling))
+
+
+def smoothed(time, value, width, step=10e-9):
+    """A uniform time grid and the running mean of a signal over a window of the given width."""
+    grid = np.arange(time[0], time[-1], step)
+    count = max(1, int(round(width / step)))
+    resampled = np.interp(grid, time, value)
+    kernel = np.ones(count) / count
+    return grid, np.convolve(resampled, kernel, mode="same")
+
+
+def entry_charge(time, shaper, gain, entered, first_injection, width=0.5e-6):
+    """Largest excursion of the shaper, averaged over a window, between test-mode entry and the first
+    injection, against its level just before entry, in electrons at the given gain (V per electron).
+
+    The average passes a shaped pulse almost whole and leaves out spikes of a few tens of
+    nanoseconds at the shaper's output, which carry no charge at the input."""
+    if gain <= 0:
+        raise MeasureError("the gain must be positive")
+    base = mean_between(time, shaper, entered - 4e-6, entered - 0.1e-6)
+    grid, mean = smoothed(time, shaper, width)
+    mask = window(grid, entered + width / 2, first_injection - width / 2)
+    return float(np.max(np.abs(mean[mask] - base)) / gain)
 
 
 def readback_figures(folder):
     data = load(folder / "readback.dat")
     time = column(data, "time")
-    shaper, peak_out, steer = column(data, "v(xdut.shaper)"), column(data, "v(peak)"), column(data, "v(xdut.steer)")
+    shaper, peak_out = column(data, "v(xdut.shaper)"), column(data, "v(peak)")
+    steer, ret, ramp = column(data, "v(xdut.steer)"), column(data, "v(xdut.ret)"), column(data, "v(xdut.xinject.ramp)")
     half = float(os.environ.get("SIGNOFF_VDD", "0") or 0) / 2 or steer.max() / 2
-    mask = time > 70e-6
-    above = steer[mask] > half
-    starts = time[mask][1:][~above[:-1] & above[1:]]
-    if len(starts) != len(READBACK_INJECTED):
-        raise MeasureError(f"expected {len(READBACK_INJECTED)} injections, found {len(starts)} STEER pulses")
+
+    # Check each injection and its return against the clock and the tester's current
+    injections = pulses(time, steer, half, READBACK_TEST_EN)
+    returns = pulses(time, ret, half, READBACK_TEST_EN)
+    if len(injections) != len(READBACK_INJECTED):
+        raise MeasureError(f"expected {len(READBACK_INJECTED)} injections, found {len(injections)} STEER pulses")
+    if len(returns) < len(injections) - 1:
+        raise MeasureError(f"found {len(returns)} returns for {len(injections)} injections")
+    for index, (begin, stop) in enumerate(injections):
+        if abs(stop - begin - READBACK_STEER) > 2e-9:
+            raise MeasureError(f"injection {index + 1} lasts {(stop - begin) * 1e9:.1f} ns, "
+                               f"not {READBACK_STEER * 1e9:.0f} ns: clock edges were missed")
+        if begin < READBACK_ICAL_SET[index] + READBACK_SETTLE:
+            raise MeasureError(f"injection {index + 1} starts {(begin - READBACK_ICAL_SET[index]) * 1e6:.1f} us "
+                               "after the tester set ICAL")
+        if index + 1 < len(READBACK_ICAL_SET) and returns[index][1] > READBACK_ICAL_SET[index + 1] - 0.1e-6:
+            raise MeasureError(f"the return after injection {index + 1} overlaps the next ICAL setting")
+    starts = [begin for begin, _ in injections]
+
+    # Held heights and shaper heights against each own baseline
     detector = dict(zip(READBACK_DETECTOR, held_heights(time, shaper, peak_out, READBACK_DETECTOR.values())))
     injected = dict(zip(READBACK_INJECTED, held_heights(time, shaper, peak_out, starts, hold_after=7e-6)))
-    found, worst = {}, 0.0
+    shaped = {}
+    for key, begin in [(("detector", charge), at) for charge, at in READBACK_DETECTOR.items()] + \
+            [(("injected", charge), at) for charge, at in zip(READBACK_INJECTED, starts)]:
+        base = mean_between(time, shaper, begin - 2e-6, begin - 0.1e-6)
+        shaped[key] = peak(time, shaper, begin, begin + 6e-6)[1] - base
+    found, worst, worst_shaper = {}, 0.0, 0.0
     for charge in READBACK_DETECTOR:
-        if detector[charge] <= 0:
-            raise MeasureError(f"the {charge} e- detector charge held no positive peak")
+        if detector[charge] <= 0 or shaped[("detector", charge)] <= 0:
+            raise MeasureError(f"the {charge} e- detector charge gave no positive peak")
         error = (injected[charge] / detector[charge] - 1) * 100
+        error_shaper = (shaped[("injected", charge)] / shaped[("detector", charge)] - 1) * 100
         found[f"error_{charge}_pct"] = error
+        found[f"error_shaper_{charge}_pct"] = error_shaper
         worst = max(worst, abs(error))
+        worst_shaper = max(worst_shaper, abs(error_shaper))
     found["error_pct"] = worst
+    found["shaper_error_pct"] = worst_shaper
+
+    # Test-mode entry, in electrons at the 6,000 e- detector pulse's gain, and on the ramp
+    gain = shaped[("detector", 6000)] / 6000
+    found["entry_charge_e"] = entry_charge(time, shaper, gain, READBACK_TEST_EN, starts[0])
+    found["entry_ramp_uv"] = (value_at(time, ramp, starts[0] - 0.1e-6) - value_at(time, ramp, READBACK_TEST_EN - 0.1e-6)) * 1e6
+
+    # Shaper's lowest level while the ramp returns
+    found["return_min_v"] = min(float(shaper[window(time, begin, stop + 2e-6)].min()) for begin, stop in returns)
     return found
 
 

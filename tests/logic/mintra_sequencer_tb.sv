@@ -9,7 +9,7 @@ module mintra_sequencer_tb;
     localparam int  SETTLE_CYCLES = 20;
     localparam real ENTRY_NS      = 15000.0;
     localparam int  WINDOW_CYCLES = 80;
-    localparam int  RETURN_CYCLES = 200;
+    localparam int  RETURN_CYCLES = 230;
     localparam int  GAP_CYCLES    = 150;
 
     logic       clk = 1'b0;
