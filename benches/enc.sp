@@ -64,6 +64,9 @@ wrdata enc_feedback.dat onoise.m.xdut.xcsa.xmf.msky130_fd_pr__nfet_01v8
 wrdata enc_rd.dat onoise_r.xdut.xshaper.xrd.rbody onoise_r.xdut.xshaper.xrd.rhead
 wrdata enc_reference.dat onoise.m.xdut.xshaper.xmr1.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xshaper.xmr2.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xshaper.xmr3.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xshaper.xmr4.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xshaper.xmr5.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xshaper.xmr6.msky130_fd_pr__pfet_01v8 onoise.m.xdut.xshaper.xmrt.msky130_fd_pr__pfet_01v8 onoise.m.xdut.xshaper.xmpr.msky130_fd_pr__pfet_01v8
 
+* Every device of the injector, for the ramp node's share
+wrdata enc_ramp.dat onoise.m.xdut.xinject.xma1.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xinject.xma2.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xinject.xma3.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xinject.xma4.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xinject.xmat.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmb0.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmb1.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmb2.msky130_fd_pr__pfet_01v8 onoise.m.xdut.xinject.xmdf.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmdi.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmfol.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmfr.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmgd0.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmgd1.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmgf0.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmgf1.msky130_fd_pr__pfet_01v8 onoise.m.xdut.xinject.xmgr0.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmgr1.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmgs0.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmgs1.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmhold1.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xinject.xmhold2.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xinject.xmhr.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xinject.xmhs1.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmhs2.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmin.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmoa.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmob.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmps.msky130_fd_pr__pfet_01v8 onoise.m.xdut.xinject.xmrc1.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmrc2.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmrl.msky130_fd_pr__pfet_01v8 onoise.m.xdut.xinject.xmrn.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmrp.msky130_fd_pr__pfet_01v8 onoise.m.xdut.xinject.xmsa.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmsb.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmsbd.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmsd.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xinject.xmsi.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xinject.xmsnd.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmsnk.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmsnkr.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmsr.msky130_fd_pr__nfet_01v8_lvt onoise.m.xdut.xinject.xmvd.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xinject.xmvh.msky130_fd_pr__pfet_01v8
+
 * Measure the gain per electron on the same circuit
 setplot const
 save v(xdut.shaper)

@@ -222,7 +222,7 @@ def enc_figures(folder, charge=600):
         raise MeasureError("the test pulse gave no positive peak")
     found = {"gain_uv_per_e": gain * 1e6}
     for name, file in (("enc_e", "enc_total"), ("enc_feedback_e", "enc_feedback"), ("enc_rd_e", "enc_rd"),
-                       ("enc_reference_e", "enc_reference")):
+                       ("enc_reference_e", "enc_reference"), ("enc_ramp_e", "enc_ramp")):
         found[name] = enc_electrons(*spectrum_power(folder / f"{file}.dat"), gain)
     return found
 

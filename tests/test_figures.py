@@ -191,6 +191,7 @@ def test_enc_figures_scale_with_the_gain(tmp_path):
     write_columns(tmp_path / "enc_feedback.dat", {"frequency": frequency, "a": np.full(2, 0.3e-6)})
     write_columns(tmp_path / "enc_rd.dat", {"frequency": frequency, "a": np.full(2, 0.3e-6), "b": np.full(2, 0.4e-6)})
     write_columns(tmp_path / "enc_reference.dat", {"frequency": frequency, "a": np.full(2, 0.1e-6)})
+    write_columns(tmp_path / "enc_ramp.dat", {"frequency": frequency, "a": np.full(2, 0.03e-6), "b": np.full(2, 0.04e-6)})
     time = np.arange(0, 20e-6, 10e-9)
     shaper = 0.25 + 0.012 * np.exp(-((time - 7e-6) / 0.6e-6) ** 2)
     write_columns(tmp_path / "enc_pulse.dat", {"time": time, "v(xdut.shaper)": shaper})
@@ -200,6 +201,7 @@ def test_enc_figures_scale_with_the_gain(tmp_path):
     assert found["enc_e"] == pytest.approx(50, rel=1e-3)
     assert found["enc_rd_e"] == pytest.approx(25, rel=1e-3)
     assert found["enc_feedback_e"] == pytest.approx(15, rel=1e-3)
+    assert found["enc_ramp_e"] == pytest.approx(2.5, rel=1e-3)
 
 
 def test_staircase_trials_mark_each_step():
@@ -211,27 +213,91 @@ def test_staircase_trials_mark_each_step():
     assert figures.staircase_trials(time, disc, 0.9, steps) == [(100, False), (200, True), (300, True), (400, False)]
 
 
-def synthetic_readback(path, injected_scale):
-    time = np.arange(0, 170e-6, 20e-9)
+SHAPE = 0.8 / 3 ** 3 * np.exp(3)
+
+
+def shaped(time, start, height):
+    """A CR-RC3 pulse with a 2 us peaking time and the given height, starting at a time."""
+    x = np.maximum(time - start, 0) / 0.667e-6
+    return height * SHAPE * x ** 3 * np.exp(-x) / 0.8
+
+
+def synthetic_readback(path, injected_scale, entry_e=0.0, steer_width=200e-9, dip=0.15):
+    """A readback run: detector pulses in normal mode, then three injections spaced as the sequencer does."""
+    starts = (70.03e-6, 116.23e-6, 162.43e-6)
+    corners = [begin + offset for begin in starts for offset in (-1e-9, 1e-9, steer_width - 1e-9, steer_width + 1e-9)]
+    time = np.union1d(np.arange(0, 170e-6, 10e-9), corners)
+    gain = 24e-6
     shaper = np.full_like(time, 0.25)
     peak = np.full_like(time, 0.24)
     steer = np.zeros_like(time)
-    for start, charge in ((10e-6, 600), (30e-6, 6000), (50e-6, 27000)):
-        peak = np.where((time > start + 2e-6) & (time < start + 10e-6), 0.25 + 2.3e-5 * charge, peak)
-    for start, charge in ((80.3e-6, 27000), (110.3e-6, 600), (140.3e-6, 6000)):
-        steer = np.where((time >= start) & (time < start + 0.2e-6), 1.8, steer)
-        peak = np.where((time > start + 2e-6) & (time < start + 8e-6),
-                        0.25 + 2.3e-5 * charge * injected_scale.get(charge, 1.0), peak)
+    ret = np.zeros_like(time)
+    for charge, start in figures.READBACK_DETECTOR.items():
+        shaper += shaped(time, start, gain * charge)
+        peak = np.where((time > start + 3e-6) & (time < start + 10e-6), 0.25 + gain * charge, peak)
+    shaper += shaped(time, 57e-6, gain * entry_e)
+    for start, charge in zip(starts, figures.READBACK_INJECTED):
+        height = gain * charge * injected_scale.get(charge, 1.0)
+        steer += np.interp(time, [start - 1e-9, start + 1e-9, start + steer_width - 1e-9, start + steer_width + 1e-9],
+                           [0, 1.8, 1.8, 0], left=0, right=0)
+        shaper += shaped(time, start, height)
+        peak = np.where((time > start + 3e-6) & (time < start + 8e-6), 0.25 + height, peak)
+        returning = (time >= start + 8.2e-6) & (time < start + 31.2e-6)
+        ret = np.where(returning & (time < 165e-6), 1.8, ret)
+    # The return pulls the shaper down by a plateau during the first return only
+    shaper -= np.where((time > 78.5e-6) & (time < 96e-6), dip, 0.0)
+    ramp = np.full_like(time, 0.6)
     write_columns(path / "readback.dat", {"time": time, "v(xdut.shaper)": shaper, "v(peak)": peak,
-                                           "v(xdut.steer)": steer, "v(held)": np.zeros_like(time)})
+                                           "v(xdut.steer)": steer, "v(xdut.ret)": ret,
+                                           "v(xdut.xinject.ramp)": ramp, "v(held)": np.zeros_like(time)})
 
 
-@pytest.mark.parametrize("scale, worst", [({600: 1.08}, 8.0), ({27000: 0.95, 600: 1.02}, 5.0)])
+@pytest.mark.parametrize("scale, worst", [({600: 1.08}, 8.0), ({27000: 0.95, 600: 1.02}, 5.0),
+                                          ({6000: 0.97, 27000: 1.03}, 3.0)])
 def test_readback_takes_the_worst_magnitude(tmp_path, monkeypatch, scale, worst):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     synthetic_readback(tmp_path, scale)
     found = figures.readback_figures(tmp_path)
-    assert found["error_pct"] == pytest.approx(worst, abs=0.01)
+    assert found["error_pct"] == pytest.approx(worst, abs=0.02)
+    assert found["shaper_error_pct"] == pytest.approx(worst, abs=0.05)
+    for charge in figures.READBACK_INJECTED:
+        assert found[f"error_{charge}_pct"] == pytest.approx((scale.get(charge, 1.0) - 1) * 100, abs=0.02)
+
+
+@pytest.mark.parametrize("entry_e", [50.0, -50.0, 0.0])
+def test_readback_entry_charge_in_electrons(tmp_path, monkeypatch, entry_e):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    synthetic_readback(tmp_path, {}, entry_e=entry_e)
+    found = figures.readback_figures(tmp_path)
+    # A shaped pulse loses under 1% to the 0.5 us average.
+    assert found["entry_charge_e"] == pytest.approx(abs(entry_e), abs=0.6)
+
+
+def test_entry_charge_leaves_out_a_spike():
+    time = np.arange(40e-6, 80e-6, 5e-9)
+    shaper = np.full_like(time, 0.25)
+    shaper[(time > 60e-6) & (time < 60.02e-6)] -= 0.044
+    # A 20 ns spike of 44 mV averages to 1.8 mV over 0.5 us, 73 e- at 24 uV/e-, not 1,800 e-.
+    assert figures.entry_charge(time, shaper, 24e-6, 55e-6, 70e-6) == pytest.approx(73, rel=0.05)
+    with pytest.raises(MeasureError):
+        figures.entry_charge(time, shaper, 0.0, 55e-6, 70e-6)
+
+
+def test_readback_return_minimum(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    synthetic_readback(tmp_path, {}, dip=0.17)
+    found = figures.readback_figures(tmp_path)
+    assert found["return_min_v"] == pytest.approx(0.25 - 0.17, abs=1e-3)
+
+
+def test_pulses_pair_edges_and_refuse_an_open_pulse():
+    time = np.linspace(0, 10, 1001)
+    level = np.where(((time > 2) & (time < 3)) | ((time > 6) & (time < 6.5)), 1.8, 0.0)
+    found = figures.pulses(time, level, 0.9, 0)
+    assert [round(begin, 1) for begin, _ in found] == [2.0, 6.0]
+    assert [round(stop - begin, 1) for begin, stop in found] == [1.0, 0.5]
+    with pytest.raises(MeasureError):
+        figures.pulses(time, np.where(time > 8, 1.8, 0.0), 0.9, 0)
 
 
 def test_readback_refuses_a_missing_injection(tmp_path, monkeypatch):
@@ -239,6 +305,23 @@ def test_readback_refuses_a_missing_injection(tmp_path, monkeypatch):
     synthetic_readback(tmp_path, {})
     data = figures.load(tmp_path / "readback.dat")
     data["v(xdut.steer)"][data["time"] > 130e-6] = 0.0
+    write_columns(tmp_path / "readback.dat", data)
+    with pytest.raises(MeasureError):
+        figures.readback_figures(tmp_path)
+
+
+def test_readback_refuses_a_short_injection(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    synthetic_readback(tmp_path, {}, steer_width=180e-9)
+    with pytest.raises(MeasureError):
+        figures.readback_figures(tmp_path)
+
+
+def test_readback_refuses_a_missing_column(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    synthetic_readback(tmp_path, {})
+    data = figures.load(tmp_path / "readback.dat")
+    del data["v(xdut.ret)"]
     write_columns(tmp_path / "readback.dat", data)
     with pytest.raises(MeasureError):
         figures.readback_figures(tmp_path)
