@@ -217,16 +217,18 @@ SHAPE = 0.8 / 3 ** 3 * np.exp(3)
 
 
 def shaped(time, start, height):
-    """A CR-RC3 pulse with a 2 us peaking time and the given height, starting at a time."""
+    """A CR-RC3 pulse with a 2 us peaking time and the given height, starting at a time; its tail dies
+    quickly after 8 us, as a pole-zero-cancelled shaper's does."""
     x = np.maximum(time - start, 0) / 0.667e-6
-    return height * SHAPE * x ** 3 * np.exp(-x) / 0.8
+    fade = np.exp(-np.maximum(time - start - 8e-6, 0) / 0.3e-6)
+    return height * SHAPE * x ** 3 * np.exp(-x) / 0.8 * fade
 
 
 def synthetic_readback(path, injected_scale, entry_e=0.0, steer_width=200e-9, dip=0.15):
     """A readback run: detector pulses in normal mode, then three injections spaced as the sequencer does."""
-    starts = (70.03e-6, 116.23e-6, 162.43e-6)
+    starts = (66.03e-6, 112.23e-6, 158.43e-6)
     corners = [begin + offset for begin in starts for offset in (-1e-9, 1e-9, steer_width - 1e-9, steer_width + 1e-9)]
-    time = np.union1d(np.arange(0, 170e-6, 10e-9), corners)
+    time = np.union1d(np.arange(0, 166e-6, 10e-9), corners)
     gain = 24e-6
     shaper = np.full_like(time, 0.25)
     peak = np.full_like(time, 0.24)
@@ -235,7 +237,7 @@ def synthetic_readback(path, injected_scale, entry_e=0.0, steer_width=200e-9, di
     for charge, start in figures.READBACK_DETECTOR.items():
         shaper += shaped(time, start, gain * charge)
         peak = np.where((time > start + 3e-6) & (time < start + 10e-6), 0.25 + gain * charge, peak)
-    shaper += shaped(time, 57e-6, gain * entry_e)
+    shaper += shaped(time, 53e-6, gain * entry_e)
     for start, charge in zip(starts, figures.READBACK_INJECTED):
         height = gain * charge * injected_scale.get(charge, 1.0)
         steer += np.interp(time, [start - 1e-9, start + 1e-9, start + steer_width - 1e-9, start + steer_width + 1e-9],
@@ -245,7 +247,7 @@ def synthetic_readback(path, injected_scale, entry_e=0.0, steer_width=200e-9, di
         returning = (time >= start + 8.2e-6) & (time < start + 31.2e-6)
         ret = np.where(returning & (time < 165e-6), 1.8, ret)
     # The return pulls the shaper down by a plateau during the first return only
-    shaper -= np.where((time > 78.5e-6) & (time < 96e-6), dip, 0.0)
+    shaper -= np.where((time > 74.5e-6) & (time < 92e-6), dip, 0.0)
     ramp = np.full_like(time, 0.6)
     write_columns(path / "readback.dat", {"time": time, "v(xdut.shaper)": shaper, "v(peak)": peak,
                                            "v(xdut.steer)": steer, "v(xdut.ret)": ret,
