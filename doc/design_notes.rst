@@ -134,8 +134,8 @@ Injector
 --------
 
 ICAL pin at 15 V
-   With its diode disconnected in normal mode the pin had no DC path. The diode
-   now stays connected.
+   With its diode disconnected in normal mode the pin had no DC path. The input
+   units now hang from a cascode whose gate level VH stays biased in both modes.
 
 Charge high at small currents
    Slow settling of the mirror gates and kicks from idle units put 18% too much
@@ -144,11 +144,54 @@ Charge high at small currents
 
 Mirror out of saturation at 900 nA
    The mirror lost 24% of its current at the top of the range. The steering devices
-   are wider and their gate level higher.
+   are wider and their gate level higher, and a copy of the steering device now sits
+   above the input units, so that input and output units see the same drain voltage.
 
 Leakage at ff 85 C
-   Minimum-length logic leaked 118 nA into the ramp. The logic now uses
-   L = 0.5 um.
+   Minimum-length logic leaked 118 nA into the ramp. No logic output touches the ramp
+   now: the kit cells drive only the gates of the steering pair's drivers and of the
+   return's switches.
+
+Cramp was one plate
+   A single 27.2 um plate against a 4 um Cinj made the injected charge rest on two
+   areas, so the MIM corner moved it. Cramp is now 40 units of Cinj's own 4 um by 4 um
+   MIM, and the tester's current for a charge Q is Q (40 + 1) / T.
+
+Ramp moved 7 mV on entering test mode
+   The dump buffer, the return switch and the bias of the steering pair all turned on
+   with TEN, and their gates and tails coupled into the ramp, which then put about
+   1,400 e- into IN. Nothing on the ramp changes with TEN now. The reference buffer
+   and the dump follower stay biased in normal mode (about 1 uA), STEER and RET are
+   gated with TEN, and a weak PMOS (about 12 pA, two 0.42 um by 8 um lvt devices)
+   holds the ramp at the reference buffer's level X. In the readback bench the ramp
+   moves by 1 to 5 uV between TEST_EN and the first injection at every corner.
+
+Return drove the shaper to VSS
+   A switch returned the ramp of a 27,000 e- injection within about 1 us, which put
+   the whole charge back into IN at once, and the shaper sat at VSS for about 5 us.
+   During RET the ramp now follows a source follower whose supply is limited to its
+   sink's current plus ICAL/120 and about 3 nA, so a full-scale charge returns at
+   about 10 nA in 18 to 22 us, and a small charge settles on the follower's own gm in
+   a few microseconds. The shaper's lowest level in a return is 0.124 V at ff_hot,
+   0.141 V at tt and 0.161 V at ss_cold (readback bench).
+
+Return ended 52 mV off at ss_cold
+   The follower's gate came from a replica fed by a PMOS mirror while its sink came
+   from an NMOS mirror, and at ss_cold the two currents parted so far that the return
+   stopped 52 mV below the reference. A small OTA now holds the replica's source X at
+   VREF, with a sink that is a copy of the ramp's, and the follower's gate takes the
+   OTA's output. The return now ends within 1.3 mV of X at every corner (block bench).
+
+Hold pulled the next charge
+   With the weak hold referred to VREF and the return ending at X, up to 9 mV apart
+   at ff_hot, the hold carried about 24 pA into the ramp during the next peak window
+   and took 1.9% from a 600 e- charge. The hold now returns the ramp to X itself.
+
+Kick at the end of the return
+   A 1 um by 4 um follower and a 0.5 um by 10 um sink dropped their channel charge
+   into the ramp when RET fell, a 3 mV step that a 600 e- threshold could see. Both
+   are now 0.42 um by 1 um in weak inversion, and the follower's gate falls only to
+   VREF, so the step is 0.2 to 0.3 mV.
 
 Test buffer
 -----------
@@ -160,6 +203,16 @@ Leakage in normal mode
 Cascode in triode at ff 1.62 V 85 C
    The PMOS cascode left saturation at 0.2 V input, for a 4.9 mV error. A narrower
    output device and a 200 kOhm cascode bias drop fixed it.
+
+Shaper dipped 44 mV on entering test mode
+   With TEN low the buffer's input sat at VSS, and TEN closed the gate to the shaper
+   at once: the input's 0.7 pF of gate charge pulled the shaper down by 44 mV, and at
+   ss_cold the stretcher went to hold in the dip. The input pair is now 4 um by 1 um
+   (NMOS) and 8 um by 1 um (PMOS), and the input stays parked at VSS until a delay
+   of about 3 us (40 nA into 0.2 pF) has let the buffer bring TOUT from wherever it
+   was to its own level. Parking the input on VBL instead carried the turn-on kick
+   into the shaper's reference and moved the shaper by 1 mV, so it was dropped. The
+   margin on 20 pF is 56 to 74 deg at tt, ss_cold and ff_hot.
 
 Baseline holder
 ---------------
@@ -176,12 +229,25 @@ Test mode
 ---------
 
 Ramp rested at 0 V in the channel
-   The injector holds its ramp at the level of its bias diode in normal mode. With
-   its bias current switched off outside test mode, that level was 0 V, so the first
-   injection of a burst found the ramp at ground and delivered a fifth of its
-   charge; the injector's own bench had hidden this with a return pulse before the
-   first injection. The bias block now feeds the injector's 1 uA at all times
-   (1.8 uW), and the injector switches its own currents with TEN.
+   The injector held its ramp at the level of its bias diode in normal mode. With its
+   bias current switched off outside test mode, that level was 0 V, so the first
+   injection of a burst found the ramp at ground and delivered a fifth of its charge.
+   The bias block feeds the injector's 1 uA at all times (1.8 uW), and the injector
+   keeps its own bias on in both modes.
+
+Bias moved when the test buffer's current was switched
+   The bias block switched IB_TB with TEN, and the drain of its output device swung by
+   1.2 V, which kicked the shared PMOS gate line by 9.5 mV. The preamplifier's bias
+   then moved, its output drifted, and the shaper sat 1 mV low for about 5 us, about
+   45 e- at the shaper's gain. The channel now ties the bias block's TEN to VDD, so
+   IB_TB flows at all times (1.8 uW), and the test buffer switches its own mirrors.
+
+First injection lost after entering test mode
+   A burst started with no stretcher reset, right after the mode change, so at
+   ss_cold the stretcher was already holding when the first charge came. A burst now
+   begins with a 1 us stretcher reset, released only once DISC is low, and its first
+   injection waits 2 us after that release and 15 us after TEST_EN rose. A DISC pulse
+   during that wait resets the stretcher again.
 
 Stretcher held after a reset that ended with DISC high
    In the channel the stretcher went to hold about 1.4 us after a reset that ended
@@ -218,10 +284,25 @@ Co-simulation runs once
    sequencer holds them in normal mode.
 
 Clock edges set the time step
-   A pulse clock with 2 ns edges puts about 22 time points into every 100 ns cycle.
-   A clock without breakpoints (a sine, or tanh of a sine) needs far fewer, but with
-   a 100 ns maximum step the bridge into the sequencer missed most of its edges and
-   the sequencer stalled after one injection; a clock with 50 ns edges took about 37
-   points a cycle. The readback bench therefore keeps a 2 ns-edge pulse clock and
-   runs it only from 1 us before the first burst. It still runs for several minutes,
-   over the plan's CPU budget, which stands in the pending list.
+   A pulse clock puts a breakpoint at each of its four corners, and after each one
+   ngspice restarts from a step a tenth of the last, so every 100 ns cycle cost about
+   25 time points and the readback bench about 380 s. A sine clock needed few points
+   but the bridge into the sequencer then saw each edge at a different delay, up to
+   the step size, which moved the 200 ns injection window by several percent. The
+   readback clock is now tanh of a sine (1.8 ns edges), with a marker source that
+   puts a breakpoint 0.2 ns after every rising crossing, so every edge reaches the
+   sequencer at the same delay and the step grows freely in between: about 5 points
+   a cycle. The maximum step is 45 ns, shorter than the clock's low half, so no
+   falling edge is missed. The figures check that every injection lasts 200 ns.
+
+Detector pulses carried 0.9 of their charge
+   The detector model's current pulse was Q/20 ns high but 18 ns wide at half height
+   (2 ns edges, 16 ns flat), so each "27,000 e-" delivered 24,300 e-, and every
+   injection read back about 10% high. The readback bench's pulses are now 18 ns flat
+   between 2 ns edges, 20 ns of area. The sim, inl, mc and enc benches still use the
+   short pulse.
+
+Block benches without the kit's settings
+   Run without set ngbehavior=hsa, the injector's block bench read every charge about
+   1.6% low. Its deck says so; run it from a folder whose .spiceinit holds the kit's
+   settings.

@@ -46,8 +46,10 @@ built yet.
 | Quiet at zero charge, every sample at 1.62 V | 0 hits | 0 | 0 | 0 | met |
 | Threshold sigma, 20 samples, tt, 1.62 V | at most 80 e- | 37 e- | | | met |
 | Hold droop over 20 us at 85 C | at most 5 mV | 0.08 mV | 0.03 mV | 0.06 mV | met on the schematic |
-| Injected charge read back | within 10% | 22% | 108% | no value | open |
-| Power, normal mode | at most 220 uW at tt | 174 uW | | | met |
+| Injected charge read back | within 10% | 1.1% | 0.9% | 6.8% | met |
+| Charge put on the input by entering test mode | at most 20 e- | 4.3 e- | 5.2 e- | 5.6 e- | met |
+| Shaper's lowest level while the ramp returns | at least 0.05 V | 0.141 V | 0.161 V | 0.124 V | met |
+| Power, normal mode | at most 220 uW at tt | 177.5 uW | | | met |
 | Preamplifier phase margin | at least 60 deg | 88.3 deg | no value | 93.8 deg | open |
 | Other loops' phase margin | at least 45 deg | 51.1 deg | | 51.4 deg | open (stretcher loop not measured) |
 | Reference start-up | at most 20 us | 0.73 us | 0.93 us | 0.55 us | met |
@@ -56,6 +58,12 @@ built yet.
 | Sequencer outputs unknown after reset | 0 | 0 | | | met |
 | Routed sequencer, worst setup and hold slack | at least 0 ns | 75.7 ns, 0.21 ns | | | met (slow and fast Liberty corners, 5% derate) |
 | Routed sequencer, routing and antenna violations | 0 | 0 | | | met |
+
+The readback, entry, return and power rows come from `signoff sim` runs of their
+benches at each corner, after the injector and the test buffer were redrawn. At ff_hot
+the stretcher holds the 600 e- detector pulse 0.67 mV below the shaper's peak and the
+injected one 1.01 mV above it, which makes most of the 6.8%; on the shaper's own peak
+the injected charges read back within 2.6% at every corner.
 
 The threshold sigma and the compression come from the same mismatch samples (20 at
 tt, 10 at each extreme). The readback, phase-margin and model rows stand in
@@ -82,6 +90,34 @@ ff) with your supply and temperature in place of its own. `make mc VDD=1.62` run
 mismatch bench over fixed seeds, `make noise` integrates `.noise` into ENC, and
 `make logic` runs the sequencer's testbench. An unknown corner, a supply outside 1.62
 to 1.98 V or a missing `PDK_ROOT` stops with an error and changes nothing.
+
+### Test mode
+
+A tester runs the channel's self-test through the sequencer. You set INJ_CYCLES (the
+steering window in 100 ns clock cycles, 0 meaning 16), BURST (injections in a burst, 0
+meaning 16), LOWRANGE_IN (1:8 current range) and SEL_IN (PEAK rather than the shaper on
+TOUT), raise TEST_EN, force ICAL into its pin and raise START. The charge of each
+injection is
+
+```
+Q = ICAL x T / (N + 1),   N = 40 ramp units, T = INJ_CYCLES x 100 ns
+```
+
+on the high range, and an eighth of that on the low range, so 600 e- over 200 ns takes
+ICAL = 19.7 nA. The injector's ramp capacitor is 40 units of the injection capacitor's
+own size, which keeps the MIM corner out of Q.
+
+| Step of a burst | Length at 10 MHz |
+|---|---|
+| stretcher reset, held until DISC is low | 1 us or more |
+| wait before the first injection | 2 us after the reset, and at least 15 us after TEST_EN rose |
+| steering window | INJ_CYCLES x 100 ns |
+| peak window, DISC rising edges counted into HITS | 8 us |
+| ramp return with the stretcher in reset | 23 us |
+| wait before the next injection, after the reset is released | 15 us |
+
+Change ICAL only between the end of a return and the next injection, and give it a few
+microseconds to settle. HITS holds the count and BUSY stays high until the burst is over.
 
 `signoff` judges the project against the locked limits in `signoff/mintra.limits.toml`.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
