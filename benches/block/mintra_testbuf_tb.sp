@@ -1,8 +1,12 @@
 mintra_testbuf testbench
 
+* Run it from a folder whose .spiceinit holds the kit's settings (set ngbehavior=hsa and
+* set ng_nomodcheck), as sign-off runs.
+
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param supply=1.8
 .temp 27
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../build/netlist/mintra_testbuf.spice
 .option gmin=1e-15 reltol=1e-4
 
