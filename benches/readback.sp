@@ -16,34 +16,34 @@ rvbl vbl_source vbl 1k
 vvth vth_source 0 0.2572
 rvth vth_source vth 1k
 
-* Detector: 150 fF, 1 pA; 600, 6,000 and 27,000 e- in normal mode, each a 20 ns pulse
-* of Q/tq between 2 ns edges, so that its area is Q
+* Detector: 150 fF, 1 pA; 27,000, 600 and 6,000 e- in normal mode, in the order of the
+* burst, each a 20 ns pulse of Q/tq between 2 ns edges, so that its area is Q
 cdet in 0 150f
 ileak in 0 1p
-iq in 0 pwl(0 0 8u 0 8.002u {600*echarge/tq} 8.02u {600*echarge/tq} 8.022u 0
-+ 22u 0 22.002u {6000*echarge/tq} 22.02u {6000*echarge/tq} 22.022u 0
-+ 36u 0 36.002u {27000*echarge/tq} 36.02u {27000*echarge/tq} 36.022u 0)
+iq in 0 pwl(0 0 8u 0 8.002u {27000*echarge/tq} 8.02u {27000*echarge/tq} 8.022u 0
++ 24u 0 24.002u {600*echarge/tq} 24.02u {600*echarge/tq} 24.022u 0
++ 38u 0 38.002u {6000*echarge/tq} 38.02u {6000*echarge/tq} 38.022u 0)
 
 * Read-out resets: at power-up, then after each detector charge
-vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0 17u 0 17.005u {vdd} 18u {vdd} 18.005u 0
-+ 31u 0 31.005u {vdd} 32u {vdd} 32.005u 0 45u 0 45.005u {vdd} 46u {vdd} 46.005u 0)
+vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0 19u 0 19.005u {vdd} 20u {vdd} 20.005u 0
++ 33u 0 33.005u {vdd} 34u {vdd} 34.005u 0 47u 0 47.005u {vdd} 48u {vdd} 48.005u 0)
 rrst rst_source rst 100
 
-* Test mode from 51 us: TEST_EN, then START four cycles later for a burst of three
+* Test mode from 54 us: TEST_EN, then START four cycles later for a burst of three
 * injections (27,000, 600 and 6,000 e-) that the sequencer spaces
 vrstn rstn_source 0 pwl(0 0 0.5u 0 0.505u {vdd})
 rrstn rstn_source rst_n 100
-vten ten_source 0 pwl(0 0 51u 0 51.005u {vdd})
+vten ten_source 0 pwl(0 0 54u 0 54.005u {vdd})
 rten ten_source test_en 100
-vstart start_source 0 pwl(0 0 51.43u 0 51.435u {vdd} 51.93u {vdd} 51.935u 0)
+vstart start_source 0 pwl(0 0 54.43u 0 54.435u {vdd} 54.93u {vdd} 54.935u 0)
 rstart start_source start 100
 
-* Clock from 50 us with 1.8 ns edges, rising at 50.025 us + k 100 ns. A marker source puts
+* Clock from 53 us with 1.8 ns edges, rising at 53.025 us + k 100 ns. A marker source puts
 * a breakpoint 0.2 ns after every rising crossing, so that the bridge into the sequencer
 * sees each edge at the same delay while the time step grows freely in between.
-bclk clk_source 0 v = time < 50u ? 0 : {vdd/2}*(1+tanh(20*sin(2*pi*10meg*(time-50u)-pi/2)))
+bclk clk_source 0 v = time < 53u ? 0 : {vdd/2}*(1+tanh(20*sin(2*pi*10meg*(time-53u)-pi/2)))
 rclk clk_source clk 100
-vmark mark 0 pwl(0 0 50.0252u 0 50.1252u 1 50.2252u 0) r=50.0252u
+vmark mark 0 pwl(0 0 53.0252u 0 53.1252u 1 53.2252u 0) r=53.0252u
 rmark mark 0 1k
 
 * Settings: INJ_CYCLES 2, BURST 3, high range, PEAK on TOUT
@@ -64,7 +64,7 @@ rsel sel_source sel_in 100
 
 * The tester forces ICAL from its own supply, and changes it after each return
 vtester tester 0 {vdd}
-iical tester ical pwl(0 0 52u 0 52.1u {ical27k} 99u {ical27k} 99.1u {ical600} 145u {ical600} 145.1u {ical6k})
+iical tester ical pwl(0 0 55u 0 55.1u {ical27k} 102u {ical27k} 102.1u {ical600} 148u {ical600} 148.1u {ical6k})
 
 * Loads: ADC on PEAK, tester on TOUT, logic on the flags
 cpeak peak 0 1p
@@ -82,7 +82,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.shaper) v(peak) v(xdut.steer) v(xdut.ret) v(xdut.xinject.ramp) v(held)
-tran 10n 166u 0 45n
+tran 10n 169.5u 0 45n
 wrdata readback.dat v(xdut.shaper) v(peak) v(xdut.steer) v(xdut.ret) v(xdut.xinject.ramp) v(held)
 .endc
 .end

@@ -246,8 +246,9 @@ First injection lost after entering test mode
    A burst started with no stretcher reset, right after the mode change, so at
    ss_cold the stretcher was already holding when the first charge came. A burst now
    begins with a 1 us stretcher reset, released only once DISC is low, and its first
-   injection waits 2 us after that release and 15 us after TEST_EN rose. A DISC pulse
-   during that wait resets the stretcher again.
+   injection comes 14 us after that release. START is taken only in test mode, so
+   that is also at least 15 us after TEST_EN rose. A DISC pulse during the wait resets
+   the stretcher again.
 
 Stretcher held after a reset that ended with DISC high
    In the channel the stretcher went to hold about 1.4 us after a reset that ended

@@ -22,8 +22,7 @@ module mintra_sequencer (
 );
 
     localparam int RESET_CYCLES  = 10;
-    localparam int SETTLE_CYCLES = 20;
-    localparam int ENTRY_CYCLES  = 150;
+    localparam int SETTLE_CYCLES = 140;
     localparam int WINDOW_CYCLES = 80;
     localparam int RETURN_CYCLES = 230;
     localparam int GAP_CYCLES    = 150;
@@ -75,20 +74,6 @@ module mintra_sequencer (
     assign disc_high  = disc_sync[1];
     assign disc_rise  = disc_sync[1] & ~disc_sync[2];
 
-    // Count the cycles since test mode was entered, up to the input's settling time
-    logic [7:0] entry_timer;
-    logic       entry_settled;
-
-    always_ff @(posedge CLK or negedge core_reset_n)
-        if (!core_reset_n)
-            entry_timer <= '0;
-        else if (!enabled)
-            entry_timer <= '0;
-        else if (!entry_settled)
-            entry_timer <= entry_timer + 8'd1;
-
-    assign entry_settled = (entry_timer >= 8'(ENTRY_CYCLES - 2));
-
     // Sequence state and burst settings
     state_t     state, state_next;
     logic [7:0] timer, timer_next;
@@ -139,7 +124,9 @@ module mintra_sequencer (
             end
 
             // Hold SRST until DISC is low, then let the stretcher track and the input settle.
-            // A pulse in this wait may have armed the stretcher, so it clears it again.
+            // START is taken only in test mode, so the first injection comes at least 15 us
+            // after TEST_EN. A pulse in this wait may have armed the stretcher, so it clears
+            // it again.
             SETTLE: begin
                 srst_next = SRST & disc_high;
                 if (SRST)
@@ -150,7 +137,7 @@ module mintra_sequencer (
                     srst_next  = 1'b1;
                 end else if (timer != 0)
                     timer_next = timer - 8'd1;
-                else if (entry_settled) begin
+                else begin
                     state_next = INJECT;
                     timer_next = {3'b000, inject_length - 5'd1};
                 end

@@ -226,9 +226,9 @@ def shaped(time, start, height):
 
 def synthetic_readback(path, injected_scale, entry_e=0.0, steer_width=200e-9, dip=0.15):
     """A readback run: detector pulses in normal mode, then three injections spaced as the sequencer does."""
-    starts = (66.03e-6, 112.23e-6, 158.43e-6)
+    starts = (69.03e-6, 115.23e-6, 161.43e-6)
     corners = [begin + offset for begin in starts for offset in (-1e-9, 1e-9, steer_width - 1e-9, steer_width + 1e-9)]
-    time = np.union1d(np.arange(0, 166e-6, 10e-9), corners)
+    time = np.union1d(np.arange(0, 169e-6, 10e-9), corners)
     gain = 24e-6
     shaper = np.full_like(time, 0.25)
     peak = np.full_like(time, 0.24)
@@ -237,7 +237,7 @@ def synthetic_readback(path, injected_scale, entry_e=0.0, steer_width=200e-9, di
     for charge, start in figures.READBACK_DETECTOR.items():
         shaper += shaped(time, start, gain * charge)
         peak = np.where((time > start + 3e-6) & (time < start + 10e-6), 0.25 + gain * charge, peak)
-    shaper += shaped(time, 53e-6, gain * entry_e)
+    shaper += shaped(time, 56e-6, gain * entry_e)
     for start, charge in zip(starts, figures.READBACK_INJECTED):
         height = gain * charge * injected_scale.get(charge, 1.0)
         steer += np.interp(time, [start - 1e-9, start + 1e-9, start + steer_width - 1e-9, start + steer_width + 1e-9],
@@ -245,9 +245,9 @@ def synthetic_readback(path, injected_scale, entry_e=0.0, steer_width=200e-9, di
         shaper += shaped(time, start, height)
         peak = np.where((time > start + 3e-6) & (time < start + 8e-6), 0.25 + height, peak)
         returning = (time >= start + 8.2e-6) & (time < start + 31.2e-6)
-        ret = np.where(returning & (time < 165e-6), 1.8, ret)
+        ret = np.where(returning & (time < 168e-6), 1.8, ret)
     # The return pulls the shaper down by a plateau during the first return only
-    shaper -= np.where((time > 74.5e-6) & (time < 92e-6), dip, 0.0)
+    shaper -= np.where((time > 77.5e-6) & (time < 95e-6), dip, 0.0)
     ramp = np.full_like(time, 0.6)
     write_columns(path / "readback.dat", {"time": time, "v(xdut.shaper)": shaper, "v(peak)": peak,
                                            "v(xdut.steer)": steer, "v(xdut.ret)": ret,

@@ -6,7 +6,7 @@ module mintra_sequencer_tb;
 
     localparam real PERIOD        = 100.0;
     localparam int  RESET_CYCLES  = 10;
-    localparam int  SETTLE_CYCLES = 20;
+    localparam int  SETTLE_CYCLES = 140;
     localparam real ENTRY_NS      = 15000.0;
     localparam int  WINDOW_CYCLES = 80;
     localparam int  RETURN_CYCLES = 230;
@@ -222,7 +222,7 @@ module mintra_sequencer_tb;
         first_steer_time = $realtime - 1.0;
         check(srst_rises - clears_before == ((start_mode == DISC_IN_SETTLE) ? 2 : 1),
               $sformatf("%s: %0d stretcher resets before the first injection", name, srst_rises - clears_before));
-        entry_bound = first_steer_time - test_en_rise_time < ENTRY_NS + 3.0 * PERIOD;
+        entry_bound = first_steer_time - test_en_rise_time < ENTRY_NS + 6.0 * PERIOD;
         if (start_mode == ENTRY)
             check(entry_bound, $sformatf("%s: first injection %0.1f ns after TEST_EN", name,
                                          first_steer_time - test_en_rise_time));
@@ -403,7 +403,7 @@ module mintra_sequencer_tb;
 
         $display("sequencer bench: RST_N during a burst");
         pulse_start();
-        wait_level(RET, 1'b1, 200, cycles);
+        wait_level(RET, 1'b1, 400, cycles);
         check(cycles > WINDOW_CYCLES, "no RET in the first injection after START");
         #37.4;
         rst_n = 1'b0;

@@ -46,8 +46,8 @@ built yet.
 | Quiet at zero charge, every sample at 1.62 V | 0 hits | 0 | 0 | 0 | met |
 | Threshold sigma, 20 samples, tt, 1.62 V | at most 80 e- | 37 e- | | | met |
 | Hold droop over 20 us at 85 C | at most 5 mV | 0.08 mV | 0.03 mV | 0.06 mV | met on the schematic |
-| Injected charge read back | within 10% | 1.1% | 0.9% | 6.8% | met |
-| Charge put on the input by entering test mode | at most 20 e- | 4.3 e- | 5.2 e- | 5.6 e- | met |
+| Injected charge read back | within 10% | 0.7% | 1.2% | 4.3% | met |
+| Charge put on the input by entering test mode | at most 20 e- | 3.3 e- | 4.2 e- | 2.7 e- | met |
 | Shaper's lowest level while the ramp returns | at least 0.05 V | 0.141 V | 0.161 V | 0.124 V | met |
 | Power, normal mode | at most 220 uW at tt | 177.5 uW | | | met |
 | Preamplifier phase margin | at least 60 deg | 88.3 deg | no value | 93.8 deg | open |
@@ -56,17 +56,17 @@ built yet.
 | Model against transistors | within 3% | | | | not built |
 | Sequencer testbench failures, Icarus | 0 | 0 | | | met |
 | Sequencer outputs unknown after reset | 0 | 0 | | | met |
-| Routed sequencer, worst setup and hold slack | at least 0 ns | 75.7 ns, 0.21 ns | | | met (slow and fast Liberty corners, 5% derate) |
+| Routed sequencer, worst setup and hold slack | at least 0 ns | 76.6 ns, 0.22 ns | | | met (slow and fast Liberty corners, 5% derate) |
 | Routed sequencer, routing and antenna violations | 0 | 0 | | | met |
 
 The readback, entry, return and power rows come from `signoff sim` runs of their
 benches at each corner, after the injector and the test buffer were redrawn. At ff_hot
-the stretcher holds the 600 e- detector pulse 0.67 mV below the shaper's peak and the
-injected one 1.01 mV above it, which makes most of the 6.8%; on the shaper's own peak
-the injected charges read back within 2.6% at every corner.
+the 600 e- injection reads back 4.3% high on the held peak but 0.7% high on the
+shaper's own peak, so most of that error is the stretcher's; on the shaper's peak
+every injected charge reads back within 1.2% at every corner.
 
 The threshold sigma and the compression come from the same mismatch samples (20 at
-tt, 10 at each extreme). The readback, phase-margin and model rows stand in
+tt, 10 at each extreme). The phase-margin and model rows stand in
 `signoff/pending` with their reasons and best figures, and so does every part that is
 not built yet (the drawn core, the model, the configuration register, the threshold
 scan and the datasheet). ENC misses the 35 e- stretch goal at tt (49.6 e-); the rest
@@ -110,7 +110,7 @@ own size, which keeps the MIM corner out of Q.
 | Step of a burst | Length at 10 MHz |
 |---|---|
 | stretcher reset, held until DISC is low | 1 us or more |
-| wait before the first injection | 2 us after the reset, and at least 15 us after TEST_EN rose |
+| wait before the first injection | 15 us after START, once the reset is released |
 | steering window | INJ_CYCLES x 100 ns |
 | peak window, DISC rising edges counted into HITS | 8 us |
 | ramp return with the stretcher in reset | 23 us |
