@@ -21,12 +21,16 @@ module mintra_sequencer (
     output logic [7:0] HITS
 );
 
+    localparam int RESET_CYCLES  = 10;
+    localparam int SETTLE_CYCLES = 140;
     localparam int WINDOW_CYCLES = 80;
-    localparam int RETURN_CYCLES = 10;
+    localparam int RETURN_CYCLES = 230;
     localparam int GAP_CYCLES    = 150;
 
     typedef enum logic [2:0] {
         IDLE,
+        CLEAR,
+        SETTLE,
         INJECT,
         WINDOW,
         RETURN,
@@ -102,8 +106,40 @@ module mintra_sequencer (
                     inject_length_next = inject_setting;
                     remaining_next     = burst_setting;
                     hits_next          = '0;
-                    state_next         = INJECT;
-                    timer_next         = {3'b000, inject_setting - 5'd1};
+                    state_next         = CLEAR;
+                    timer_next         = 8'(RESET_CYCLES - 1);
+                    srst_next          = 1'b1;
+                end
+            end
+
+            // Clear the stretcher, whose state before a burst is unknown
+            CLEAR: begin
+                srst_next = 1'b1;
+                if (timer == 0) begin
+                    state_next = SETTLE;
+                    timer_next = 8'(SETTLE_CYCLES - 1);
+                    srst_next  = disc_high;
+                end else
+                    timer_next = timer - 8'd1;
+            end
+
+            // Hold SRST until DISC is low, then let the stretcher track and the input settle.
+            // START is taken only in test mode, so the first injection comes at least 15 us
+            // after TEST_EN. A pulse in this wait may have armed the stretcher, so it clears
+            // it again.
+            SETTLE: begin
+                srst_next = SRST & disc_high;
+                if (SRST)
+                    timer_next = 8'(SETTLE_CYCLES - 1);
+                else if (disc_high) begin
+                    state_next = CLEAR;
+                    timer_next = 8'(RESET_CYCLES - 1);
+                    srst_next  = 1'b1;
+                end else if (timer != 0)
+                    timer_next = timer - 8'd1;
+                else begin
+                    state_next = INJECT;
+                    timer_next = {3'b000, inject_length - 5'd1};
                 end
             end
 

@@ -122,7 +122,7 @@ LOOPS = (
     Loop("stretcher_armed_full", "mintra_stretcher", "VH", ("XMNH.g", "XMPH.g"), "stretcher_armed_full"),
     Loop("stretcher_hold", "mintra_stretcher", "INP", ("XMNI.g", "XMPI.g"), "stretcher_hold"),
     Loop("testbuf", "mintra_testbuf", "TOUT", ("XMIN1.g", "XMIP1.g"), "testbuf", levels=(("TENB", 0),)),
-    Loop("inject_dump", "mintra_inject", "DUMP", ("XMF2.g",), "inject", levels=(("TENB", 0),)),
+    Loop("inject_reference", "mintra_inject", "X", ("XMA2.g",), "inject"),
 )
 
 # Cells that hold a feedback amplifier, each of which needs at least one loop above
