@@ -20,6 +20,13 @@ cdet in 0 150f
 ileak in 0 1p
 rleak_noise in leak_block 51.74g temp=27
 cleak_block leak_block 0 1u
+
+* Feedback MOS: the kit's BSIM4 gives the weak-inversion discharge less noise than 4kT gds
+* at its own operating point. The control section reads gds and the model's own density
+* there, and sets this resistor to the missing part, behind a blocking capacitor as for the
+* leakage. Its first value, 1 GOhm, serves as the thermal reference that gives 4kT.
+rfb_correction in feedback_block 1g
+cfb_block feedback_block 0 1u
 iq in 0 dc 0 ac 1 pwl(0 0 5u 0 5.002u {q600*echarge/tq} 5.018u {q600*echarge/tq} 5.02u 0)
 vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0)
 rrst rst_source rst 100
@@ -57,12 +64,28 @@ xdut vdd 0 vddpa in vbl vth ical rst clk rst_n test_en start inj0 inj1 inj2 inj3
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-noise v(xdut.shaper) iq dec 20 1 100meg 1
+
+* Find the feedback MOS's missing noise at one frequency in the shaping band
+noise v(xdut.shaper) iq lin 2 200k 400k 1
 setplot noise1
-wrdata enc_total.dat onoise_spectrum
-wrdata enc_feedback.dat onoise.m.xdut.xcsa.xmf.msky130_fd_pr__nfet_01v8
-wrdata enc_rd.dat onoise_r.xdut.xshaper.xrd.rbody onoise_r.xdut.xshaper.xrd.rhead
-wrdata enc_reference.dat onoise.m.xdut.xshaper.xmr1.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xshaper.xmr2.msky130_fd_pr__pfet_01v8_lvt onoise.m.xdut.xshaper.xmr3.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xshaper.xmr4.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xshaper.xmr5.msky130_fd_pr__nfet_01v8 onoise.m.xdut.xshaper.xmr6.msky130_fd_pr__pfet_01v8 onoise.m.xdut.xshaper.xmrt.msky130_fd_pr__pfet_01v8 onoise.m.xdut.xshaper.xmpr.msky130_fd_pr__pfet_01v8
+let transfer = onoise_spectrum / inoise_spectrum
+let model_density = onoise.m.xdut.xcsa.xmf.msky130_fd_pr__nfet_01v8 / transfer
+let feedback_gds = 0 * transfer + @m.xdut.xcsa.xmf.msky130_fd_pr__nfet_01v8[gds]
+let four_kt = (onoise_rfb_correction / transfer)^2 * 1g
+let missing = mean(feedback_gds - model_density^2 / four_kt)
+let correction = 0 * transfer + 1e30
+if missing > 0
+  let correction = 0 * transfer + 1 / missing
+end
+wrdata enc_feedback.dat feedback_gds model_density four_kt correction
+let correction_value = correction[0]
+set correction_ohm = $&correction_value
+alter rfb_correction = $correction_ohm
+
+* Spectrum with every device's share
+noise v(xdut.shaper) iq dec 20 1 100meg 1
+setplot noise3
+write enc_noise.raw
 
 * Measure the gain per electron on the same circuit
 setplot const

@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -202,14 +203,101 @@ def startup_figures(folder):
     return {"startup_us": worst * 1e6}
 
 
-def spectrum_power(path):
-    """Frequency and the summed squared density of every column of a noise file."""
-    data = load(path)
-    frequency = column(data, "frequency")
-    columns = [value for name, value in data.items() if name != "frequency"]
-    if not columns:
-        raise MeasureError(f"{path} holds no noise column")
-    return frequency, np.sqrt(sum(value ** 2 for value in columns))
+def read_raw(path):
+    """Vectors of an ngspice binary raw file holding one plot of real data, by name."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"missing {path}")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    header = blob[:marker].decode("ascii", "replace").splitlines()
+    fields, names = {}, []
+    for index, line in enumerate(header):
+        if line.startswith("Variables:"):
+            names = [entry.split()[1] for entry in header[index + 1:] if len(entry.split()) >= 2]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise MeasureError(f"{path}: only real data can be read, not {fields.get('Flags')!r}")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header gives no variable or point count") from None
+    if len(names) != count or points < 2:
+        raise MeasureError(f"{path}: header lists {len(names)} of {count} variables over {points} points")
+    data = blob[marker + len(b"Binary:\n"):]
+    if len(data) != 8 * count * points:
+        raise MeasureError(f"{path}: {len(data)} bytes of data, expected {8 * count * points}")
+    table = np.frombuffer(data, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: data holds nan or inf")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+# Parts of a BSIM4 device's noise, which ngspice lists beside the device's total
+NOISE_PARTS = {"1overf", "id", "igs", "igd", "igb", "rd", "rs", "rg", "rbps", "rbpd", "rbpb", "rbdb", "rbsb",
+               "corl", "gnoi"}
+
+
+def noise_source(name):
+    """Instance path of a device's total output noise vector, or None for a part, a sum or the frequency."""
+    if not name.startswith("onoise") or name in ("onoise_spectrum", "onoise_total"):
+        return None
+    if name.endswith(("_thermal", "_1overf")):
+        return None
+    if name.startswith("onoise_r."):
+        return name[len("onoise_r."):]
+    if name.startswith("onoise_"):
+        return name[len("onoise_"):]
+    # onoise.m.PATH.ELEMENT for the device, with .PART added for its parts
+    words = name.split(".")
+    if len(words) < 4 or words[-1] in NOISE_PARTS:
+        return None
+    return ".".join(words[2:-1])
+
+
+# Shares of the enc bench, first match wins; the rest takes what none matches
+ENC_SHARES = (
+    ("input", r"xdut\.xcsa\.xm1"),
+    ("feedback_model", r"xdut\.xcsa\.xmf"),
+    ("feedback_correction", r"rfb_correction"),
+    ("leakage", r"rleak_noise"),
+    ("preamp_other", r"xdut\.xcsa\.[^.]+"),
+    ("rd", r"xdut\.xshaper\.xrd"),
+    ("reference", r"xdut\.xshaper\.xmr[^.]*"),
+    ("first_stage", r"xdut\.xshaper\.(xm1[^.]*|xm3[^.]*|xrcd|xri|xrfi|xrx|xrl[1256])"),
+    ("sallen_key", r"xdut\.xshaper\.(xm2[^.]*|xrs[12]|xrf2|xrg2)"),
+    ("ramp", r"xdut\.xinject\.[^.]+"),
+    ("bias", r"xdut\.xbias\.[^.]+"),
+)
+
+
+def noise_shares(spectra, gain, shares=ENC_SHARES):
+    """ENC of each share of an output noise plot, in electrons, with 'rest' for the unmatched devices.
+
+    The shares must add up, in quadrature, to the plot's own total within 1%."""
+    frequency = column(spectra, "frequency")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("noise frequencies must rise")
+    if gain <= 0:
+        raise MeasureError("the gain per electron must be positive")
+    patterns = [(share, re.compile(pattern + r"(\..*)?")) for share, pattern in shares]
+    power = {share: 0.0 for share, _ in shares} | {"rest": 0.0}
+    for name, density in spectra.items():
+        source = noise_source(name)
+        if source is None:
+            continue
+        share = next((share for share, pattern in patterns if pattern.fullmatch(source)), "rest")
+        power[share] += float(np.trapezoid(density ** 2, frequency))
+    total = float(np.trapezoid(column(spectra, "onoise_spectrum") ** 2, frequency))
+    found = sum(power.values())
+    if total <= 0 or abs(found - total) > 0.02 * total:
+        raise MeasureError(f"device shares add to {math.sqrt(max(found, 0)) / gain:.3g} e-, "
+                           f"the spectrum to {math.sqrt(max(total, 0)) / gain:.3g} e-")
+    return {share: math.sqrt(value) / gain for share, value in power.items()}
 
 
 def enc_figures(folder, charge=600):
@@ -220,10 +308,17 @@ def enc_figures(folder, charge=600):
     gain = (top - base) / charge
     if gain <= 0:
         raise MeasureError("the test pulse gave no positive peak")
-    found = {"gain_uv_per_e": gain * 1e6}
-    for name, file in (("enc_e", "enc_total"), ("enc_feedback_e", "enc_feedback"), ("enc_rd_e", "enc_rd"),
-                       ("enc_reference_e", "enc_reference")):
-        found[name] = enc_electrons(*spectrum_power(folder / f"{file}.dat"), gain)
+    spectra = read_raw(folder / "enc_noise.raw")
+    shares = noise_shares(spectra, gain)
+    correction = load(folder / "enc_feedback.dat")
+    found = {"enc_e": enc_electrons(column(spectra, "frequency"), column(spectra, "onoise_spectrum"), gain),
+             "gain_uv_per_e": gain * 1e6,
+             "feedback_gds_ps": float(column(correction, "feedback_gds")[0]) * 1e12}
+    for share, value in shares.items():
+        if share != "feedback_correction":
+            found[f"enc_{share}_e"] = value
+    # The kit model's share of the feedback MOS, and the share with the missing 4kT gds added
+    found["enc_feedback_e"] = math.hypot(shares["feedback_model"], shares["feedback_correction"])
     return found
 
 

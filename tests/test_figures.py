@@ -185,21 +185,107 @@ def test_held_heights_against_each_own_baseline():
     assert heights == pytest.approx([0.30, 0.20])
 
 
+def write_raw(path, columns, flags="real", points=None, cut=0):
+    """An ngspice binary raw file of one plot, as ngspice writes it."""
+    names = list(columns)
+    count = len(next(iter(columns.values())))
+    header = ["Title: test", "Date: today", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {points or count}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    data = np.column_stack([np.asarray(columns[name], float) for name in names]).astype("<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data[:len(data) - cut])
+
+
+def test_read_raw_gives_each_vector(tmp_path):
+    write_raw(tmp_path / "a.raw", {"frequency": [1.0, 2.0, 3.0], "onoise_spectrum": [4.0, 5.0, 6.0]})
+    found = figures.read_raw(tmp_path / "a.raw")
+    assert list(found["frequency"]) == [1.0, 2.0, 3.0]
+    assert list(found["onoise_spectrum"]) == [4.0, 5.0, 6.0]
+
+
+@pytest.mark.parametrize("flags, points, cut", [("complex", None, 0), ("real", 4, 0), ("real", None, 8)])
+def test_read_raw_refuses_garbled_files(tmp_path, flags, points, cut):
+    write_raw(tmp_path / "a.raw", {"frequency": [1.0, 2.0, 3.0], "onoise_spectrum": [4.0, 5.0, 6.0]},
+              flags=flags, points=points, cut=cut)
+    with pytest.raises(MeasureError):
+        figures.read_raw(tmp_path / "a.raw")
+    with pytest.raises(MeasureError):
+        figures.read_raw(tmp_path / "none.raw")
+
+
+@pytest.mark.parametrize("name, source", [
+    ("onoise.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8", "xdut.xcsa.xm1"),
+    ("onoise.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8.1overf", None),
+    ("onoise.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8.id", None),
+    ("onoise_r.xdut.xshaper.xrd.rbody", "xdut.xshaper.xrd.rbody"),
+    ("onoise_r.xdut.xshaper.xrd.rbody_thermal", None),
+    ("onoise_rleak_noise", "rleak_noise"),
+    ("onoise_rleak_noise_1overf", None),
+    ("onoise_spectrum", None),
+    ("frequency", None),
+])
+def test_noise_source_of_each_name(name, source):
+    assert figures.noise_source(name) == source
+
+
+def white_spectra(densities):
+    """Spectra of white sources over 0 to 1 MHz, with their sum as the total."""
+    frequency = np.array([0.0, 0.5e6, 1e6])
+    spectra = {"frequency": frequency}
+    for name, density in densities.items():
+        spectra[name] = np.full(3, density)
+    spectra["onoise_spectrum"] = np.full(3, math.sqrt(sum(value ** 2 for value in densities.values())))
+    return spectra
+
+
+SHARES = (("input", r"xdut\.xcsa\.xm1"), ("preamp_other", r"xdut\.xcsa\.[^.]+"))
+
+
+@pytest.mark.parametrize("first, second", [(3e-6, 4e-6), (4e-6, 3e-6)])
+def test_noise_shares_of_white_sources(first, second):
+    spectra = white_spectra({"onoise.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8": first,
+                             "onoise.m.xdut.xcsa.xm10.msky130_fd_pr__nfet_01v8": second,
+                             "onoise_r.xdut.xshaper.xrd.rbody": 1e-6})
+    shares = figures.noise_shares(spectra, 1e-5, SHARES)
+    # 1 uV/sqrt(Hz) over 1 MHz is 1 mV rms, 100 e- at 10 uV per electron; xm10 is not the input device.
+    assert shares["input"] == pytest.approx(first * 1e8, rel=1e-9)
+    assert shares["preamp_other"] == pytest.approx(second * 1e8, rel=1e-9)
+    assert shares["rest"] == pytest.approx(100, rel=1e-9)
+
+
+def test_noise_shares_refuse_a_total_they_do_not_explain():
+    spectra = white_spectra({"onoise.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8": 3e-6})
+    spectra["onoise_spectrum"] = np.full(3, 6e-6)
+    with pytest.raises(MeasureError):
+        figures.noise_shares(spectra, 1e-5, SHARES)
+    with pytest.raises(MeasureError):
+        figures.noise_shares(white_spectra({"onoise_rleak_noise": 1e-6}), 0.0, SHARES)
+
+
 def test_enc_figures_scale_with_the_gain(tmp_path):
-    frequency = np.array([1.0, 1e6])
-    write_columns(tmp_path / "enc_total.dat", {"frequency": frequency, "onoise_spectrum": np.full(2, 1e-6)})
-    write_columns(tmp_path / "enc_feedback.dat", {"frequency": frequency, "a": np.full(2, 0.3e-6)})
-    write_columns(tmp_path / "enc_rd.dat", {"frequency": frequency, "a": np.full(2, 0.3e-6), "b": np.full(2, 0.4e-6)})
-    write_columns(tmp_path / "enc_reference.dat", {"frequency": frequency, "a": np.full(2, 0.1e-6)})
+    spectra = white_spectra({"onoise.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8": 0.6e-6,
+                             "onoise.m.xdut.xcsa.xmf.msky130_fd_pr__nfet_01v8": 0.3e-6,
+                             "onoise_rfb_correction": 0.4e-6,
+                             "onoise_r.xdut.xshaper.xrd.rbody": 0.5e-6,
+                             "onoise.m.xdut.xinject.xmb0.msky130_fd_pr__nfet_01v8": 0.2e-6})
+    write_raw(tmp_path / "enc_noise.raw", spectra)
+    write_columns(tmp_path / "enc_feedback.dat", {"frequency": [2e5, 4e5], "feedback_gds": [1.35e-10, 1.35e-10],
+                                                  "model_density": [1e-16, 1e-16], "four_kt": [1.66e-20, 1.66e-20],
+                                                  "correction": [1e10, 1e10]})
     time = np.arange(0, 20e-6, 10e-9)
     shaper = 0.25 + 0.012 * np.exp(-((time - 7e-6) / 0.6e-6) ** 2)
     write_columns(tmp_path / "enc_pulse.dat", {"time": time, "v(xdut.shaper)": shaper})
     found = figures.enc_figures(tmp_path)
     # 600 e- give 12 mV, 20 uV per electron; 1 uV/sqrt(Hz) over 1 MHz is 1 mV rms, so 50 e-.
     assert found["gain_uv_per_e"] == pytest.approx(20, rel=1e-3)
-    assert found["enc_e"] == pytest.approx(50, rel=1e-3)
+    assert found["enc_e"] == pytest.approx(50 * math.sqrt(0.9), rel=1e-3)
+    assert found["enc_input_e"] == pytest.approx(30, rel=1e-3)
     assert found["enc_rd_e"] == pytest.approx(25, rel=1e-3)
-    assert found["enc_feedback_e"] == pytest.approx(15, rel=1e-3)
+    assert found["enc_ramp_e"] == pytest.approx(10, rel=1e-3)
+    assert found["enc_feedback_model_e"] == pytest.approx(15, rel=1e-3)
+    assert found["enc_feedback_e"] == pytest.approx(25, rel=1e-3)
+    assert found["enc_rest_e"] == pytest.approx(0, abs=1e-9)
+    assert found["feedback_gds_ps"] == pytest.approx(135, rel=1e-6)
 
 
 def test_staircase_trials_mark_each_step():
