@@ -59,7 +59,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.shaper) v(peak) v(disc) v(held) v(vbl)
+* Preamplifier output against the level where its load cascode leaves saturation
+save v(xdut.csa) v(xdut.xcsa.pc) @m.xdut.xcsa.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
 tran 10n 60u 0 100n
 wrdata sim.dat v(xdut.shaper) v(peak) v(disc) v(held) v(vbl)
+wrdata sim_csa.dat v(xdut.csa) v(xdut.xcsa.pc) @m.xdut.xcsa.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
 .endc
 .end

@@ -164,7 +164,22 @@ def sim_figures(folder):
         "held_fs": int(value_at(time, held, 44.5e-6) > half),
         "disc_at_reset": int(value_at(time, disc, 45.9e-6) > half),
         "held_after_reset": int(value_at(time, held, 58e-6) > half),
-    }
+    } | csa_figures(folder)
+
+
+def csa_figures(folder):
+    data = load(folder / "sim_csa.dat")
+    top, headroom = csa_headroom(column(data, "time"), column(data, "v(xdut.csa)"), column(data, "v(xdut.xcsa.pc)"),
+                                 column(data, "@m.xdut.xcsa.xmp2.msky130_fd_pr__pfet_01v8[vdsat]"), 20e-6)
+    return {"csa_top_v": top, "csa_headroom_mv": headroom * 1e3}
+
+
+def csa_headroom(time, output, cascode_source, cascode_vdsat, start):
+    """Highest preamplifier output after a time, and its distance to the level where the load cascode leaves saturation."""
+    mask = window(time, start, time[-1])
+    index = int(np.argmax(output[mask]))
+    top = float(output[mask][index])
+    return top, float(cascode_source[mask][index] - abs(cascode_vdsat[mask][index])) - top
 
 
 STUCK_CURRENT = 0.1e-6
@@ -322,6 +337,35 @@ def enc_figures(folder, charge=600):
     return found
 
 
+def supply_rejection(frequency, shaper_per_volt, gain, low=1e3, high=10e6):
+    """Worst shaper response to supply ripple between two frequencies, in electrons per mV of ripple."""
+    frequency, shaper_per_volt = np.asarray(frequency, float), np.asarray(shaper_per_volt, float)
+    if gain <= 0:
+        raise MeasureError("the gain per electron must be positive")
+    mask = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if mask.sum() < 2:
+        raise MeasureError(f"fewer than two frequencies between {low:g} and {high:g} Hz")
+    if frequency[mask][0] > low * 1.01 or frequency[mask][-1] < high * 0.99:
+        raise MeasureError(f"the sweep does not reach from {low:g} to {high:g} Hz")
+    return float(np.max(shaper_per_volt[mask])) * 1e-3 / gain
+
+
+def psrr_figures(folder, charge=600):
+    pulse = load(folder / "psrr_pulse.dat")
+    time, shaper = column(pulse, "time"), column(pulse, "v(xdut.shaper)")
+    base = mean_between(time, shaper, 3e-6, 4.9e-6)
+    _, top = peak(time, shaper, 5e-6, 15e-6)
+    gain = (top - base) / charge
+    if gain <= 0:
+        raise MeasureError("the test pulse gave no positive peak")
+    found = {"gain_uv_per_e": gain * 1e6}
+    for supply in ("vdd", "vddpa"):
+        data = load(folder / f"psrr_{supply}.dat")
+        found[f"psrr_{supply}_e_per_mv"] = supply_rejection(column(data, "frequency"), column(data, "shaper_per_volt"),
+                                                            gain)
+    return found
+
+
 MC_STAIRCASE = tuple((10e-6 + 6e-6 * index, charge) for index, charge in enumerate(range(100, 601, 50)))
 
 
@@ -403,8 +447,8 @@ def readback_figures(folder):
     return found
 
 
-BENCHES = {"sim": sim_figures, "startup": startup_figures, "enc": enc_figures, "mc": mc_figures, "inl": inl_figures,
-           "readback": readback_figures}
+BENCHES = {"sim": sim_figures, "startup": startup_figures, "enc": enc_figures, "psrr": psrr_figures, "mc": mc_figures,
+           "inl": inl_figures, "readback": readback_figures}
 
 
 def main():

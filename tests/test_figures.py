@@ -132,6 +132,9 @@ def synthetic_sim(path, vdd=1.8):
     held = np.where(((time > 22.5e-6) & (time < 32e-6)) | ((time > 42.5e-6) & (time < 45e-6)), vdd, 0.0)
     write_columns(path / "sim.dat", {"time": time, "v(xdut.shaper)": shaper, "v(peak)": peak,
                                       "v(disc)": disc, "v(held)": held, "v(vbl)": np.full_like(time, 0.25)})
+    csa = 0.82 + np.where(time > 20e-6, 0.003, 0.0) + np.where(time > 40e-6, 0.13, 0.0)
+    write_columns(path / "sim_csa.dat", {"time": time, "v(xdut.csa)": csa, "v(xdut.xcsa.pc)": np.full_like(time, 1.45),
+                                          "@m.xdut.xcsa.xmp2.msky130_fd_pr__pfet_01v8[vdsat]": np.full_like(time, 0.1)})
 
 
 def test_sim_figures_of_a_synthetic_run(tmp_path, monkeypatch):
@@ -145,6 +148,31 @@ def test_sim_figures_of_a_synthetic_run(tmp_path, monkeypatch):
     assert found["hits_600"] == 1
     assert found["peak_600_mv"] == pytest.approx(14.4, abs=0.1)
     assert (found["held_600"], found["held_fs"], found["disc_at_reset"], found["held_after_reset"]) == (1, 1, 1, 0)
+    assert found["csa_top_v"] == pytest.approx(0.953, abs=1e-9)
+    assert found["csa_headroom_mv"] == pytest.approx(397, abs=1e-6)
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_csa_headroom_at_the_highest_output(late):
+    time = np.linspace(0, 60e-6, 601)
+    output = np.full_like(time, 0.8)
+    at = 50e-6 if late else 25e-6
+    output[np.argmin(abs(time - at))] = 1.2
+    output[np.argmin(abs(time - (25e-6 if late else 50e-6)))] = 1.1
+    source = np.where(time > 40e-6, 1.25, 1.35)
+    vdsat = np.full_like(time, -0.12)
+    # Early the limit is 1.23 V, late 1.13 V, so the same 1.2 V top leaves +30 or -70 mV.
+    top, headroom = figures.csa_headroom(time, output, source, vdsat, 20e-6)
+    assert top == pytest.approx(1.2)
+    assert headroom == pytest.approx(-0.07 if late else 0.03, abs=1e-9)
+
+
+def test_sim_figures_refuse_a_missing_preamplifier_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    synthetic_sim(tmp_path)
+    (tmp_path / "sim_csa.dat").unlink()
+    with pytest.raises(MeasureError):
+        figures.sim_figures(tmp_path)
 
 
 def test_sim_figures_refuse_a_missing_column(tmp_path):
@@ -353,3 +381,39 @@ def test_mc_figures_of_a_synthetic_sample(tmp_path, monkeypatch):
     assert found["compression_pct"] == pytest.approx(1.0)
     assert found["first_stage_rest_v"] == pytest.approx(0.44, abs=1e-3)
     assert found["first_stage_peak_v"] == pytest.approx(0.94, abs=1e-3)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_supply_rejection_takes_the_worst_inside_the_band(reverse):
+    frequency = np.logspace(2, 8, 61)
+    response = np.full_like(frequency, 0.01)
+    response[frequency < 1e3] = 100.0
+    response[frequency > 1e7] = 100.0
+    inside = np.nonzero((frequency > 2e3) & (frequency < 5e6))[0]
+    response[inside[1 if reverse else -2]] = 2.0
+    response[inside[-2 if reverse else 1]] = 1.0
+    # 2 V per V is 2 mV per mV of ripple; at 20 uV per electron that is 100 e- per mV.
+    assert figures.supply_rejection(frequency, response, 20e-6) == pytest.approx(100, rel=1e-9)
+
+
+def test_supply_rejection_refuses_a_short_sweep_or_no_gain():
+    frequency = np.logspace(3, 6, 31)
+    with pytest.raises(MeasureError):
+        figures.supply_rejection(frequency, np.ones_like(frequency), 20e-6)
+    with pytest.raises(MeasureError):
+        figures.supply_rejection(np.logspace(3, 7, 41), np.ones(41), 0.0)
+
+
+def test_psrr_figures_of_a_synthetic_run(tmp_path):
+    time = np.arange(0, 20e-6, 10e-9)
+    write_columns(tmp_path / "psrr_pulse.dat", {"time": time,
+                                                "v(xdut.shaper)": 0.25 + 0.012 * np.exp(-((time - 7e-6) / 0.6e-6) ** 2)})
+    frequency = np.logspace(3, 7, 81)
+    write_columns(tmp_path / "psrr_vdd.dat", {"frequency": frequency, "shaper_per_volt": np.full(81, 0.2)})
+    write_columns(tmp_path / "psrr_vddpa.dat", {"frequency": frequency, "shaper_per_volt": np.full(81, 40.0)})
+    found = figures.psrr_figures(tmp_path)
+    assert found["psrr_vdd_e_per_mv"] == pytest.approx(10, rel=1e-3)
+    assert found["psrr_vddpa_e_per_mv"] == pytest.approx(2000, rel=1e-3)
+    (tmp_path / "psrr_vddpa.dat").unlink()
+    with pytest.raises(MeasureError):
+        figures.psrr_figures(tmp_path)

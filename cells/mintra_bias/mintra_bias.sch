@@ -4,188 +4,244 @@ K {}
 V {}
 S {}
 E {}
+T {Beta-multiplier current reference with start-up and mirrored outputs} -200 -200 0 0 0.4 0.4 {}
+T {reference core} 0 -120 0 0 0.25 0.25 {}
+T {start-up} 460 -120 0 0 0.25 0.25 {}
+T {1 uA outputs; the injector's through a filtered gate; the test buffer's switched by TEN} 800 -120 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p0 lab=VDD}
-C {devices/iopin.sym} -200 20 0 0 {name=p1 lab=VSS}
-C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=TEN}
-C {devices/opin.sym} -200 60 0 0 {name=p3 lab=IB_CSA}
-C {devices/opin.sym} -200 80 0 0 {name=p4 lab=IB_SH}
-C {devices/opin.sym} -200 100 0 0 {name=p5 lab=IB_DISC}
-C {devices/opin.sym} -200 120 0 0 {name=p6 lab=IB_STR}
-C {devices/opin.sym} -200 140 0 0 {name=p7 lab=IB_INJ}
-C {devices/opin.sym} -200 160 0 0 {name=p8 lab=IB_TB}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MN1 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/iopin.sym} -200 30 0 0 {name=p1 lab=VSS}
+C {devices/ipin.sym} -200 60 0 0 {name=p2 lab=TEN}
+C {devices/opin.sym} -200 90 0 0 {name=p3 lab=IB_CSA}
+C {devices/opin.sym} -200 120 0 0 {name=p4 lab=IB_SH}
+C {devices/opin.sym} -200 150 0 0 {name=p5 lab=IB_DISC}
+C {devices/opin.sym} -200 180 0 0 {name=p6 lab=IB_STR}
+C {devices/opin.sym} -200 210 0 0 {name=p7 lab=IB_INJ}
+C {devices/opin.sym} -200 240 0 0 {name=p8 lab=IB_TB}
+C {sky130_fd_pr/pfet_01v8.sym} 120 60 0 1 {name=MP1 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 70 0 1 {name=l1 lab=VBN}
-C {devices/lab_pin.sym} 80 100 0 0 {name=l2 lab=VBN}
-C {devices/lab_pin.sym} 120 130 0 1 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 120 100 0 1 {name=l4 lab=VSS}
-T {reference diode, moderate inversion at 1 uA} 160 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MN2 W=32 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {mirror, long L for output resistance} -10 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 60 0 0 {name=MP2 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 70 0 1 {name=l5 lab=VBP}
-C {devices/lab_pin.sym} 480 100 0 0 {name=l6 lab=VBN}
-C {devices/lab_pin.sym} 520 130 0 1 {name=l7 lab=VR}
-C {devices/lab_pin.sym} 520 100 0 1 {name=l8 lab=VSS}
-T {four times MN1 sets the reference voltage across RREF} 560 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=RREF W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 70 0 1 {name=l9 lab=VR}
-C {devices/lab_pin.sym} 900 130 0 1 {name=l10 lab=VSS}
-C {devices/lab_pin.sym} 880 100 0 0 {name=l11 lab=VSS}
-T {sets 1 uA at typical} 960 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MP1 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {mirror diode} 300 -10 0 0 0.2 0.2 {}
+N 100 30 100 60 {lab=VDD}
+N 280 30 280 60 {lab=VDD}
+C {devices/lab_pin.sym} 100 30 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 280 30 0 1 {name=l2 lab=VDD}
+N 140 60 240 60 {lab=VBP}
+N 200 60 200 120 {lab=VBP}
+N 200 120 280 120 {lab=VBP}
+N 280 90 280 190 {lab=VBP}
+C {devices/lab_pin.sym} 280 160 0 1 {name=l3 lab=VBP}
+N 100 90 100 190 {lab=VBN}
+C {devices/lab_wire.sym} 100 110 0 0 {name=w1 lab=VBN}
+C {sky130_fd_pr/nfet_01v8.sym} 120 220 0 1 {name=MN1 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 130 0 1 {name=l12 lab=VBN}
-C {devices/lab_pin.sym} 1280 100 0 0 {name=l13 lab=VBP}
-C {devices/lab_pin.sym} 1320 70 0 1 {name=l14 lab=VDD}
-C {devices/lab_pin.sym} 1320 100 0 1 {name=l15 lab=VDD}
-T {reference mirror, long L for output resistance} 1360 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 260 0 0 {name=MP2 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {reference diode, moderate inversion at 1 uA} -70 280 0 0 0.2 0.2 {}
+N 100 220 100 250 {lab=VSS}
+C {devices/lab_pin.sym} 100 250 0 0 {name=l4 lab=VSS}
+N 140 220 240 220 {lab=VBN}
+N 180 220 180 150 {lab=VBN}
+N 180 150 100 150 {lab=VBN}
+C {sky130_fd_pr/nfet_01v8.sym} 260 220 0 0 {name=MN2 W=32 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 290 0 1 {name=l16 lab=VBP}
-C {devices/lab_pin.sym} 80 260 0 0 {name=l17 lab=VBP}
-C {devices/lab_pin.sym} 120 230 0 1 {name=l18 lab=VDD}
-C {devices/lab_pin.sym} 120 260 0 1 {name=l19 lab=VDD}
-T {reference mirror diode} 160 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 260 0 0 {name=MS1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {four times MN1: sets the voltage across Rref} 300 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 280 220 0 1 {name=l5 lab=VSS}
+N 280 250 280 300 {lab=VR}
+C {devices/lab_wire.sym} 280 270 0 0 {name=w2 lab=VR}
+C {sky130_fd_pr/res_high_po.sym} 280 330 0 0 {name=RREF W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
+T {Rref: 1 uA at typical} 300 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 260 330 0 0 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 280 360 0 0 {name=l7 lab=VSS}
+N 100 120 40 120 {lab=VBN}
+C {devices/capa.sym} 40 150 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 40 180 0 0 {name=l8 lab=VSS}
+T {wire load} -30 190 0 0 0.2 0.2 {}
+N 280 140 360 140 {lab=VBP}
+C {devices/capa.sym} 360 170 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 360 200 0 0 {name=l9 lab=VSS}
+T {wire load} 380 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 60 0 0 {name=MS3 W=1 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 230 0 1 {name=l20 lab=VBP}
-C {devices/lab_pin.sym} 480 260 0 0 {name=l21 lab=ST}
-C {devices/lab_pin.sym} 520 290 0 1 {name=l22 lab=VSS}
-C {devices/lab_pin.sym} 520 260 0 1 {name=l23 lab=VSS}
-T {start-up pull on the PMOS gate} 560 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=MS2 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 500 160 0 0 {name=MS4 W=1 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 230 0 1 {name=l24 lab=ST}
-C {devices/lab_pin.sym} 880 260 0 0 {name=l25 lab=VBN}
-C {devices/lab_pin.sym} 920 290 0 1 {name=l26 lab=VSS}
-C {devices/lab_pin.sym} 920 260 0 1 {name=l27 lab=VSS}
-T {turns the start-up off once MN1 conducts: strong against the pull-up} 960 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 260 0 0 {name=MS3 W=1 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {weak pull-up, two long devices in series} 540 110 0 0 0.2 0.2 {}
+N 520 30 520 60 {lab=VDD}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l10 lab=VDD}
+C {devices/lab_pin.sym} 480 60 0 0 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 480 160 0 0 {name=l12 lab=VSS}
+C {devices/lab_pin.sym} 520 160 0 1 {name=l13 lab=VDD}
+N 520 90 520 130 {lab=SM}
+C {devices/lab_wire.sym} 520 110 0 0 {name=w3 lab=SM}
+N 520 190 520 230 {lab=ST}
+C {devices/lab_wire.sym} 520 210 0 0 {name=w4 lab=ST}
+C {sky130_fd_pr/nfet_01v8.sym} 500 260 0 0 {name=MS2 W=16 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 290 0 1 {name=l28 lab=SM}
-C {devices/lab_pin.sym} 1280 260 0 0 {name=l29 lab=VSS}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l30 lab=VDD}
-C {devices/lab_pin.sym} 1320 260 0 1 {name=l31 lab=VDD}
-T {weak start-up pull-up, two long devices in series} 1360 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 420 0 0 {name=MS4 W=1 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {turns the start-up off once MN1 conducts:} 440 320 0 0 0.2 0.2 {}
+T {strong against the pull-up} 440 340 0 0 0.2 0.2 {}
+N 520 260 520 290 {lab=VSS}
+C {devices/lab_pin.sym} 520 290 0 1 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 480 260 0 0 {name=l15 lab=VBN}
+C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=MS1 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 450 0 1 {name=l32 lab=ST}
-C {devices/lab_pin.sym} 80 420 0 0 {name=l33 lab=VSS}
-C {devices/lab_pin.sym} 120 390 0 1 {name=l34 lab=SM}
-C {devices/lab_pin.sym} 120 420 0 1 {name=l35 lab=VDD}
-T {weak start-up pull-up} 160 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 420 0 0 {name=MO1 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {start-up pull on the PMOS gate} 600 200 0 0 0.2 0.2 {}
+N 660 260 660 290 {lab=VSS}
+C {devices/lab_pin.sym} 660 290 0 1 {name=l16 lab=VSS}
+C {devices/lab_pin.sym} 660 230 0 1 {name=l17 lab=VBP}
+C {devices/lab_pin.sym} 620 260 0 0 {name=l18 lab=ST}
+C {sky130_fd_pr/pfet_01v8.sym} 820 60 0 0 {name=MO1 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 450 0 1 {name=l36 lab=IB_CSA}
-C {devices/lab_pin.sym} 480 420 0 0 {name=l37 lab=VBP}
-C {devices/lab_pin.sym} 520 390 0 1 {name=l38 lab=VDD}
-C {devices/lab_pin.sym} 520 420 0 1 {name=l39 lab=VDD}
-T {1 uA output} 560 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 420 0 0 {name=MO2 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 920 60 0 0 {name=MO2 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 450 0 1 {name=l40 lab=IB_SH}
-C {devices/lab_pin.sym} 880 420 0 0 {name=l41 lab=VBP}
-C {devices/lab_pin.sym} 920 390 0 1 {name=l42 lab=VDD}
-C {devices/lab_pin.sym} 920 420 0 1 {name=l43 lab=VDD}
-T {1 uA output} 960 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 420 0 0 {name=MO3 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1020 60 0 0 {name=MO3 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 450 0 1 {name=l44 lab=IB_DISC}
-C {devices/lab_pin.sym} 1280 420 0 0 {name=l45 lab=VBP}
-C {devices/lab_pin.sym} 1320 390 0 1 {name=l46 lab=VDD}
-C {devices/lab_pin.sym} 1320 420 0 1 {name=l47 lab=VDD}
-T {1 uA output} 1360 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 580 0 0 {name=MO4 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1120 60 0 0 {name=MO4 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 610 0 1 {name=l48 lab=IB_STR}
-C {devices/lab_pin.sym} 80 580 0 0 {name=l49 lab=VBP}
-C {devices/lab_pin.sym} 120 550 0 1 {name=l50 lab=VDD}
-C {devices/lab_pin.sym} 120 580 0 1 {name=l51 lab=VDD}
-T {1 uA output} 160 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 580 0 0 {name=MO5 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {1 uA outputs: preamplifier, shaper, discriminator, stretcher} 800 140 0 0 0.2 0.2 {}
+N 840 30 840 60 {lab=VDD}
+N 940 30 940 60 {lab=VDD}
+N 1040 30 1040 60 {lab=VDD}
+N 1140 30 1140 60 {lab=VDD}
+N 840 30 1140 30 {lab=VDD}
+C {devices/lab_pin.sym} 840 30 0 0 {name=l19 lab=VDD}
+C {devices/lab_pin.sym} 800 60 0 0 {name=l20 lab=VBP}
+C {devices/lab_pin.sym} 900 60 0 0 {name=l21 lab=VBP}
+C {devices/lab_pin.sym} 1000 60 0 0 {name=l22 lab=VBP}
+C {devices/lab_pin.sym} 1100 60 0 0 {name=l23 lab=VBP}
+N 840 90 840 110 {lab=IB_CSA}
+N 940 90 940 110 {lab=IB_SH}
+N 1040 90 1040 110 {lab=IB_DISC}
+N 1140 90 1140 110 {lab=IB_STR}
+C {devices/lab_pin.sym} 840 110 0 0 {name=l24 lab=IB_CSA}
+C {devices/lab_pin.sym} 940 110 0 0 {name=l25 lab=IB_SH}
+C {devices/lab_pin.sym} 1040 110 0 0 {name=l26 lab=IB_DISC}
+C {devices/lab_pin.sym} 1140 110 0 0 {name=l27 lab=IB_STR}
+C {devices/lab_pin.sym} 790 260 0 0 {name=l28 lab=VBP}
+N 790 260 820 260 {lab=VBP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 240 1 0 {name=MRI1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 610 0 1 {name=l52 lab=IB_INJ}
-C {devices/lab_pin.sym} 480 580 0 0 {name=l53 lab=VBP}
-C {devices/lab_pin.sym} 520 550 0 1 {name=l54 lab=VDD}
-C {devices/lab_pin.sym} 520 580 0 1 {name=l55 lab=VDD}
-T {1 uA output, always on: the injector's ramp rests at its diode level} 560 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 580 0 0 {name=MO6 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 950 240 1 0 {name=MRI2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 610 0 1 {name=l56 lab=DTB}
-C {devices/lab_pin.sym} 880 580 0 0 {name=l57 lab=VBP}
-C {devices/lab_pin.sym} 920 550 0 1 {name=l58 lab=VDD}
-C {devices/lab_pin.sym} 920 580 0 1 {name=l59 lab=VDD}
-T {1 uA output, test mode only} 960 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 580 0 0 {name=MG6 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 240 1 0 {name=MRI3 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 610 0 1 {name=l60 lab=IB_TB}
-C {devices/lab_pin.sym} 1280 580 0 0 {name=l61 lab=TENB}
-C {devices/lab_pin.sym} 1320 550 0 1 {name=l62 lab=DTB}
-C {devices/lab_pin.sym} 1320 580 0 1 {name=l63 lab=VDD}
-T {test-mode switch} 1360 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 740 0 0 {name=MK6 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1150 240 1 0 {name=MRI4 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 770 0 1 {name=l64 lab=DTB}
-C {devices/lab_pin.sym} 80 740 0 0 {name=l65 lab=TEN}
-C {devices/lab_pin.sym} 120 710 0 1 {name=l66 lab=VDD}
-C {devices/lab_pin.sym} 120 740 0 1 {name=l67 lab=VDD}
-T {holds the idle mirror's drain at VDD, so no node floats in normal mode} 160 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 740 0 0 {name=MI1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {MOS resistors with 4.8 pF: the reference's noise would reach IN} 800 300 0 0 0.2 0.2 {}
+T {through the ramp node and Cinj; start-up is read on IB_CSA} 800 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 850 220 0 1 {name=l29 lab=VSS}
+C {devices/lab_pin.sym} 950 220 0 1 {name=l30 lab=VSS}
+C {devices/lab_pin.sym} 1050 220 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 1150 220 0 1 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 850 260 0 1 {name=l33 lab=VBP}
+C {devices/lab_pin.sym} 950 260 0 1 {name=l34 lab=VBP}
+C {devices/lab_pin.sym} 1050 260 0 1 {name=l35 lab=VBP}
+C {devices/lab_pin.sym} 1150 260 0 1 {name=l36 lab=VBP}
+N 880 260 920 260 {lab=BPF1}
+N 980 260 1020 260 {lab=BPF2}
+N 1080 260 1120 260 {lab=BPF3}
+C {devices/lab_wire.sym} 900 260 0 0 {name=w5 lab=BPF1}
+C {devices/lab_wire.sym} 1000 260 0 0 {name=w6 lab=BPF2}
+C {devices/lab_wire.sym} 1100 260 0 0 {name=w7 lab=BPF3}
+N 1180 260 1260 260 {lab=VBPF}
+N 1220 60 1200 60 {lab=VBPF}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 60 0 0 {name=MO5 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 770 0 1 {name=l68 lab=TENB}
-C {devices/lab_pin.sym} 480 740 0 0 {name=l69 lab=TEN}
-C {devices/lab_pin.sym} 520 710 0 1 {name=l70 lab=VDD}
-C {devices/lab_pin.sym} 520 740 0 1 {name=l71 lab=VDD}
-T {inverter, logic size} 560 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 740 0 0 {name=MI2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {1 uA output, always on: the injector's ramp rests} 1180 -60 0 0 0.2 0.2 {}
+T {at its diode level} 1180 -40 0 0 0.2 0.2 {}
+N 1240 30 1240 60 {lab=VDD}
+C {devices/lab_pin.sym} 1240 30 0 1 {name=l37 lab=VDD}
+N 1240 90 1240 110 {lab=IB_INJ}
+C {devices/lab_pin.sym} 1240 110 0 0 {name=l38 lab=IB_INJ}
+N 1200 60 1200 200 {lab=VBPF}
+N 1200 200 1260 200 {lab=VBPF}
+N 1260 200 1260 260 {lab=VBPF}
+C {devices/lab_wire.sym} 1200 150 0 0 {name=w8 lab=VBPF}
+N 1260 260 1300 260 {lab=VBPF}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 260 0 0 {name=MIF W=40 L=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 710 0 1 {name=l72 lab=TENB}
-C {devices/lab_pin.sym} 880 740 0 0 {name=l73 lab=TEN}
-C {devices/lab_pin.sym} 920 770 0 1 {name=l74 lab=VSS}
-C {devices/lab_pin.sym} 920 740 0 1 {name=l75 lab=VSS}
-T {inverter, logic size} 960 780 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 740 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 710 0 1 {name=l76 lab=VBP}
-C {devices/lab_pin.sym} 1300 770 0 1 {name=l77 lab=VSS}
-T {estimated wire load} 1360 780 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 900 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 870 0 1 {name=l78 lab=VBN}
-C {devices/lab_pin.sym} 100 930 0 1 {name=l79 lab=VSS}
-T {estimated wire load} 160 940 0 0 0.2 0.2 {}
-T {Beta-multiplier current reference with start-up and mirrored outputs} -200 -100 0 0 0.3 0.3 {}
+T {4.8 pF to VDD} 1350 300 0 0 0.2 0.2 {}
+N 1340 230 1340 260 {lab=VDD}
+N 1340 260 1340 290 {lab=VDD}
+C {devices/lab_pin.sym} 1340 230 0 1 {name=l39 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 60 0 0 {name=MO6 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {1 uA, test mode only} 1460 20 0 0 0.2 0.2 {}
+N 1440 30 1440 60 {lab=VDD}
+C {devices/lab_pin.sym} 1440 30 0 1 {name=l40 lab=VDD}
+C {devices/lab_pin.sym} 1400 60 0 0 {name=l41 lab=VBP}
+N 1440 90 1440 150 {lab=DTB}
+N 1440 150 1540 150 {lab=DTB}
+C {devices/lab_wire.sym} 1490 150 0 0 {name=w9 lab=DTB}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 180 0 0 {name=MG6 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {test-mode switch} 1460 220 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1440 180 0 1 {name=l42 lab=VDD}
+C {devices/lab_pin.sym} 1400 180 0 0 {name=l43 lab=TENB}
+N 1440 210 1440 240 {lab=IB_TB}
+C {devices/lab_pin.sym} 1440 240 0 0 {name=l44 lab=IB_TB}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 120 0 1 {name=MK6 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {holds the idle mirror's drain at VDD,} 1600 60 0 0 0.2 0.2 {}
+T {so no node floats in normal mode} 1600 80 0 0 0.2 0.2 {}
+N 1540 90 1540 120 {lab=VDD}
+C {devices/lab_pin.sym} 1540 90 0 0 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} 1580 120 0 1 {name=l46 lab=TEN}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 200 0 0 {name=MI1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 300 0 0 {name=MI2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {inverter, logic size} 1760 250 0 0 0.2 0.2 {}
+N 1740 170 1740 200 {lab=VDD}
+C {devices/lab_pin.sym} 1740 170 0 1 {name=l47 lab=VDD}
+N 1740 300 1740 330 {lab=VSS}
+C {devices/lab_pin.sym} 1740 330 0 1 {name=l48 lab=VSS}
+N 1700 200 1700 300 {lab=TEN}
+C {devices/lab_pin.sym} 1700 250 0 0 {name=l49 lab=TEN}
+N 1740 230 1740 270 {lab=TENB}
+N 1740 250 1800 250 {lab=TENB}
+C {devices/lab_pin.sym} 1800 250 0 1 {name=l50 lab=TENB}

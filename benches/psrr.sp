@@ -1,0 +1,77 @@
+MINTRA channel supply rejection: AC from VDD and from VDDPA to the shaper output
+
+.include $ROOT/netlist/mintra_channel.spice
+.include $ROOT/netlist/mintra_sequencer_idle.spice
+
+.param q600=600 tq=20n echarge=1.602177e-19
+
+* Supply and references through their source impedance; the control section puts
+* the AC ripple on one supply at a time
+vvdd vdd 0 dc {vdd} ac 0
+vvddpa vddpa 0 dc {vdd} ac 0
+vvbl vbl_source 0 0.25
+rvbl vbl_source vbl 1k
+vvth vth_source 0 0.2572
+rvth vth_source vth 1k
+
+* Detector: 150 fF and 1 pA
+cdet in 0 150f
+ileak in 0 1p
+
+* Test charge, 600 e- as a 20 ns current pulse, for the gain per electron
+iq in 0 dc 0 pwl(0 0 5u 0 5.002u {q600*echarge/tq} 5.018u {q600*echarge/tq} 5.02u 0)
+vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0)
+rrst rst_source rst 100
+
+* Normal mode: test pins low, sequencer reset at start, clock held
+vrstn rstn_source 0 pwl(0 0 0.5u 0 0.505u {vdd})
+rrstn rstn_source rst_n 100
+rclk clk 0 100
+rten test_en 0 100
+rstart start 0 100
+rinj0 inj0 0 100
+rinj1 inj1 0 100
+rinj2 inj2 0 100
+rinj3 inj3 0 100
+rburst0 burst0 0 100
+rburst1 burst1 0 100
+rburst2 burst2 0 100
+rburst3 burst3 0 100
+rlow lowrange_in 0 100
+rsel sel_in 0 100
+iical ical 0 0
+
+* Loads: ADC on PEAK, tester on TOUT, logic on the flags
+cpeak peak 0 1p
+ctout tout 0 20p
+cdisc disc 0 20f
+cheld held 0 20f
+
+xdut vdd 0 vddpa in vbl vth ical rst clk rst_n test_en start inj0 inj1 inj2 inj3 burst0 burst1 burst2 burst3
++ lowrange_in sel_in disc held peak tout busy hits0 hits1 hits2 hits3 hits4 hits5 hits6 hits7 mintra_channel
+
+.option gmin=1e-15
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Ripple on VDD alone, then on VDDPA alone
+alter @vvdd[acmag] = 1
+ac dec 20 1k 10meg
+let shaper_per_volt = mag(v(xdut.shaper))
+wrdata psrr_vdd.dat shaper_per_volt
+alter @vvdd[acmag] = 0
+alter @vvddpa[acmag] = 1
+ac dec 20 1k 10meg
+let shaper_per_volt = mag(v(xdut.shaper))
+wrdata psrr_vddpa.dat shaper_per_volt
+
+* Measure the gain per electron on the same circuit
+setplot const
+save v(xdut.shaper)
+tran 10n 20u 0 100n
+wrdata psrr_pulse.dat v(xdut.shaper)
+.endc
+.end
