@@ -64,11 +64,11 @@ N 500 -300 940 -300 {lab=FB0}
 N 1000 -300 1440 -300 {lab=V0}
 N 1440 -300 1440 120 {lab=V0}
 C {devices/lab_wire.sym} 1440 -60 0 0 {name=w3 lab=V0}
-C {sky130_fd_pr/pfet_01v8.sym} 930 0 0 0 {name=MT1 W=8 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 930 0 0 0 {name=MT1 W=16 L=2 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {tail 4 uA: 4 unit fingers} 870 45 0 0 0.2 0.2 {}
+T {tail 8 uA: 8 unit fingers, pair noise} 870 45 0 0 0.2 0.2 {}
 N 950 0 950 -30 {lab=VDD}
 C {devices/lab_pin.sym} 950 -30 0 1 {name=l8 lab=VDD}
 C {devices/lab_pin.sym} 910 0 0 0 {name=l9 lab=VBP}
@@ -139,8 +139,8 @@ C {devices/lab_pin.sym} 1340 -30 0 1 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l19 lab=VBP}
 N 1340 30 1340 230 {lab=V0}
 N 1340 120 1440 120 {lab=V0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 120 2 0 {name=CC1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {Miller 0.53 pF} 1160 155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 120 2 0 {name=CC1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {Miller 1 pF} 1160 155 0 0 0.2 0.2 {}
 N 1260 150 1260 190 {lab=D1B}
 N 1260 90 1340 90 {lab=V0}
 N 1440 120 1500 120 {lab=V0}
@@ -342,17 +342,22 @@ C {devices/lab_pin.sym} 3340 -420 0 1 {name=l50 lab=OUT}
 N 2680 120 2640 120 {lab=FB2}
 N 2640 120 2640 590 {lab=FB2}
 C {devices/lab_wire.sym} 2640 450 0 0 {name=w22 lab=FB2}
-C {sky130_fd_pr/res_high_po.sym} 2990 560 1 0 {name=RF2 W=0.35 L=547.61 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2990 560 1 0 {name=RF2 W=0.35 L=273.31 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2990 540 0 1 {name=l51 lab=VSS}
-T {Rf2 = Rg2 = 500k: gain 2} 2880 590 0 0 0.2 0.2 {}
+T {Rf2 = Rg2 = 250k: gain 2, low noise} 2880 590 0 0 0.2 0.2 {}
 N 2640 560 2960 560 {lab=FB2}
 N 3020 560 3340 560 {lab=OUT}
-C {sky130_fd_pr/res_high_po.sym} 2640 620 0 0 {name=RG2 W=0.35 L=547.61 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2640 620 0 0 {name=RG2 W=0.35 L=273.31 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2620 620 0 0 {name=l52 lab=VSS}
 C {devices/lab_pin.sym} 2640 650 0 0 {name=l53 lab=REF}
 N 3340 160 3400 160 {lab=OUT}
 C {devices/capa.sym} 3400 190 0 0 {name=CW3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 3400 220 0 0 {name=l54 lab=VSS}
+N 3400 160 3470 160 {lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3470 190 0 0 {name=CO model=cap_mim_m3_1 W=27.24 L=27.24 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3470 220 0 0 {name=l113 lab=VSS}
+T {Co 1.5 pF: bounds the output} 3420 240 0 0 0.2 0.2 {}
+T {stage's wideband noise} 3420 260 0 0 0.2 0.2 {}
 N 3340 -420 3520 -420 {lab=OUT}
 C {sky130_fd_pr/res_high_po.sym} 3550 -420 1 0 {name=RHF W=0.35 L=1096.22 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3550 -440 0 1 {name=l55 lab=VSS}
