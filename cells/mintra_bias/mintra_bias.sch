@@ -139,8 +139,32 @@ C {devices/lab_pin.sym} 840 110 0 0 {name=l24 lab=IB_CSA}
 C {devices/lab_pin.sym} 940 110 0 0 {name=l25 lab=IB_SH}
 C {devices/lab_pin.sym} 1040 110 0 0 {name=l26 lab=IB_DISC}
 C {devices/lab_pin.sym} 1140 110 0 0 {name=l27 lab=IB_STR}
-C {devices/lab_pin.sym} 790 260 0 0 {name=l28 lab=VBP}
-N 790 260 820 260 {lab=VBP}
+N 720 260 820 260 {lab=VBPL}
+N 720 260 720 450 {lab=VBPL}
+C {devices/lab_wire.sym} 720 350 0 0 {name=w10 lab=VBPL}
+C {sky130_fd_pr/pfet_01v8.sym} 760 400 0 0 {name=MP3 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 780 340 780 370 {lab=VDD}
+C {devices/lab_pin.sym} 780 340 0 1 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 780 400 0 1 {name=l52 lab=VDD}
+N 740 400 740 450 {lab=VBPL}
+N 720 450 740 450 {lab=VBPL}
+N 740 450 780 450 {lab=VBPL}
+N 780 430 780 450 {lab=VBPL}
+N 780 450 780 470 {lab=VBPL}
+C {sky130_fd_pr/nfet_01v8.sym} 760 500 0 0 {name=MN3 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 740 500 0 0 {name=l53 lab=VBN}
+C {devices/lab_pin.sym} 780 500 0 1 {name=l54 lab=VSS}
+N 780 530 780 560 {lab=VSS}
+C {devices/lab_pin.sym} 780 560 0 1 {name=l55 lab=VSS}
+T {own 1 uA diode, a copy of the reference's:} 820 460 0 0 0.2 0.2 {}
+T {charging the filter never loads VBP} 820 480 0 0 0.2 0.2 {}
+T {copy of MN1} 850 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 240 1 0 {name=MRI1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -158,7 +182,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {MOS resistors with 4.8 pF: the reference's noise would reach IN} 800 300 0 0 0.2 0.2 {}
-T {through the ramp node and Cinj; start-up is read on IB_CSA} 800 320 0 0 0.2 0.2 {}
+T {through the ramp node and Cinj} 800 320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 850 220 0 1 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 950 220 0 1 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 1050 220 0 1 {name=l31 lab=VSS}
