@@ -27,55 +27,132 @@ Replica ratio off by three
    the discharge device, and the replica current is 0.75 nA, which gives 5.6 pA at
    tt, 6.6 pA at ss_cold and 4.2 pA at ff_hot.
 
-Bias noise through the 52-fold fold sink
+Bias noise through the fold sink
    The reference's current noise, multiplied by the fold sink's mirror ratio,
    dominated the noise (ENC above 60 e-). A 500 kOhm resistor with the sink's gate
    capacitance only filtered above 26 kHz. The gates of the fold sink, the load
-   and the cascode are now fed through lvt PMOS resistors of a few MOhm, which
-   need no DC current, with 3 to 7 pF of MOS capacitance.
+   and both cascodes are now fed through chains of lvt PMOS resistors (five for
+   the sink and the load, three for the cascodes), which need no DC current, into
+   3 to 13 pF of MOS capacitance.
+
+Fold load in triode at ss_cold
+   With its cascode bias diode at L = 2 um and a 30 um cascode, the fold load MP1
+   was pushed toward triode at ss 0 C, which raised its noise and cut the output's
+   headroom. The cascode diode is now 0.42 um by 4 um and the cascode MP2 60 um
+   wide. The output branch carries 8 uA instead of 12 uA, which also lowers the
+   fold sink's and the load's noise.
+
+Replica offset moved the first stage
+   The replica of IN that sets the discharge gate also feeds the shaper's
+   reference, and with a replica the size of the discharge it sat 13 mV above IN.
+   That offset appeared at the first shaper stage's output times its gain. The
+   replica is now a 2.7 um copy of the input device at 2 uA, which puts REP 2.6 mV
+   above IN at tt and 10 mV above it at ss 0 C with low R and C.
+
+Discharge noise under-reported
+   The kit's BSIM4 gives the weak-inversion discharge about half the noise of
+   4kT gds at its operating point (4.7 e- against 10.3 e- at tt, gds 158 pS). The
+   enc bench reads gds in the same deck and adds the difference as a resistor
+   behind a blocking capacitor, so every figure below includes it.
+
+Loop margin without the detector
+   Cd sits behind 41 kOhm, so at high frequency the preamplifier's output sees a
+   resistive load and the loop gain stays flat until the output node's own pole.
+   Without the detector this gave 61.2 deg at ss_cold, and 59.8 deg with VDDPA
+   50 mV above VDD. A 1 pF capacitor on OUT brings it to 78.6 deg (fixture with
+   the shaper as load, IN broken at XM1's gate).
 
 Slew into Cd compressed full scale
-   With 12 uA in the output branch the preamplifier slewed into the 6.9 pF of Cd,
-   and the shaped full-scale pulse came out 1.6% short of twice the half-scale one
-   at 1.62 V. A 10 kOhm resistor in series with Cd in the shaper now limits the
-   current that Cd draws.
+   With 12 uA in the output branch the preamplifier slewed into Cd, and the shaped
+   full-scale pulse came out 1.6% short of twice the half-scale one at 1.62 V. Cd
+   now sits behind 41 kOhm (0.42 us with its 10.3 pF), which limits the current
+   it draws. Between the 13,500 e- and 27,000 e- pulses the shaper output gains
+   1.2% at tt and 1.3% at ss_cold, and 0.1% at ff_hot, all at 1.62 V.
 
 Shaper
 ------
 
 Level plan
    With the first stage resting at the replica level (0.9 V) its 0.53 V swing
-   clipped at 1.62 V. The Sallen-Key's gain leg now returns to REF, and a
-   level-shift current from the baseline holder into the first stage's feedback
-   node sets the first stage's rest halfway between REF and VBL.
+   clipped at 1.62 V. The CR stage now works around its own filtered copy of the
+   replica level (REFI), the inverting stage after it rests halfway between REFI
+   and VBL, set by a current from the baseline holder into its feedback node, and
+   the Sallen-Key's gain leg returns to REF. At ff_hot and 1.62 V the inverting
+   stage's output spans 0.50 V to 1.12 V in the mismatch runs.
+
+REF moved with the signal
+   The first stage's gain resistor and Rd returned their signal current to REF,
+   which rang by 23 mV on each full-scale edge, and the shaped pulse compressed by
+   1.8%. The CR stage is now an active one: Cd drives the virtual ground of an
+   amplifier whose feedback is Rd in parallel with Cf1, and whose other input is
+   REFI, which carries no current. REF's buffer now serves only the Sallen-Key's
+   gain leg.
+
+REFI floated
+   A pseudo-resistor filter from the replica to REFI let the first stage's gate
+   leakage pull REFI away by tens of mV at ff_hot. The filter is now a chain of
+   four lvt MOS resistors in triode, with an lvt MOS capacitor.
+
+First stage unstable
+   The CR amplifier drives Cf1 into a virtual ground loaded by its own 300 um
+   input pair, and its loop had 27 deg at tt. A 4 pF capacitor from the virtual
+   ground to VSS sets the feedback factor, and the Miller capacitor is 1 pF, for
+   67 to 70 deg over the three corners.
+
+First-stage noise
+   With Cd in series at its input, the first stage's noise gain is 1 below the
+   shaping band, so its 1/f noise stays small, but within the band it rises to
+   1 + (Cd + Cx)/Cf1. With a 4 uA tail the stage gave 14.0 e- at tt. The tail is
+   now 8 uA, and its input pair 300 um by 4 um with 60 kOhm degeneration under
+   its lvt mirror, for 11.3 e-.
+
+Output-stage noise after the filter
+   The Sallen-Key amplifier's output device and its gain resistors add white
+   noise after the filter. Near and above the loop's bandwidth the output node's
+   impedance is only the output device's 1/gm, so its noise reached OUT up to
+   hundreds of MHz. With 500 kOhm gain resistors and no load capacitor the stage
+   gave 12.2 e- at tt. The gain resistors are now 250 kOhm, and a 1.5 pF capacitor
+   on OUT limits that band, for 9.2 e-. Capacitors across the gain resistors were
+   tried and taken out, because the stage's expansion at ff_hot and 1.62 V then
+   reached 3%.
+
+Expansion at ff 1.62 V
+   With 3 uA output stages the inverting stage and the Sallen-Key slewed on the
+   full-scale edge, and the held full-scale pulse came out 4.7% above twice the
+   half-scale one in the mismatch runs at ff_hot and 1.62 V. Both output stages
+   now have 5 uA, and the Sallen-Key's load devices are lvt with 80 kOhm
+   degeneration, because the regular ones entered triode at ff.
 
 Holder out of range
    An lvt level-shift device needed its gate above the holder amplifier's output
-   range, and the baseline sat 2 mV off. A regular pfet_01v8 behind 1.5 MOhm of
-   degeneration puts the holder's output near 0.3 V at every corner.
+   range, and the baseline sat 2 mV off. A regular pfet_01v8 behind degeneration
+   fixed it. With the active CR stage and 250 kOhm of degeneration the holder ran
+   out of range at ff_hot and 1.62 V in the mismatch runs (OUT at 0.191 V). The
+   degeneration is now 350 kOhm.
 
 Baseline step after a full-scale pulse
    A 2.9 nA holder tail let one full-scale pulse step the baseline by 5 mV. The
    tail is now 0.4 nA.
 
-Gain-resistor noise after the filter
-   The Sallen-Key's 1 MOhm gain resistors add white noise after the filter, up to
-   the amplifier's closed-loop bandwidth of about 8 MHz. A 1.5 pF compensation
-   capacitor brings that bandwidth to about 2 MHz. A 0.3 pF capacitor across Rf2
-   cut the noise further but moved the peaking time to 2.57 us, so it was taken
-   out.
+REF buffer margin
+   With 2 uA in its output device and a 1.8 pF Miller capacitor the REF buffer had
+   31 deg at ff_hot. It now has 3 uA and 5 pF, for 55 to 69 deg over the three
+   corners.
 
-REF moved with the signal
-   The first stage's gain resistor and Rd return their signal current to REF. With
-   a 34 kOhm gain resistor and a 2 uA buffer tail, REF rang by 23 mV on each
-   full-scale edge, and the shaped pulse compressed by 1.8%. The gain resistors are
-   now 1 MOhm and 71 kOhm, the buffer's tail is 3 uA, and the series resistor
-   before Cd slows the edge.
+Bias
+----
 
-First-stage 1/f noise
-   The first stage sees no high-pass of its own, so its input noise reaches the
-   output with a gain of 30 from the baseline holder's corner up. Its NMOS mirror
-   is now 4 um by 20 um, and its lvt input pair 40 um by 2 um.
+Reference noise through the injector
+   The reference's noise reached IN through the injector's always-on 1 uA, its
+   ramp node and Cinj, and the bias reference gave 13.7 e- at tt. The injector's
+   output device now takes its gate through four lvt MOS resistors into 4.8 pF,
+   and with the preamplifier's own filters the bias share is 4.1 e-.
+
+Start-up slowed by the filter
+   Fed from VBP, the filter's capacitor charged through the reference's own
+   diode, and the reference current took 35 us to settle within 1% at tt. The
+   filter now hangs on its own 1 uA diode, a copy of the reference branch, and the
+   reference settles in 0.91 us at tt and 1.08 us at ss_cold.
 
 Stretcher
 ---------

@@ -72,6 +72,10 @@ def peak(time, value, start, stop):
     if 0 < index < len(v) - 1:
         t0, t1, t2 = t[index - 1:index + 2]
         v0, v1, v2 = v[index - 1:index + 2]
+        # Refine only on a smooth top: a kick from another block right after the top
+        # sample, on a much shorter time step, would send the parabola far above the data.
+        if not 0.25 <= (t2 - t1) / (t1 - t0) <= 4:
+            return float(t1), float(v1)
         denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
         a = (t2 * (v1 - v0) + t1 * (v0 - v2) + t0 * (v2 - v1)) / denominator
         b = (t2 * t2 * (v0 - v1) + t1 * t1 * (v2 - v0) + t0 * t0 * (v1 - v2)) / denominator
@@ -79,7 +83,9 @@ def peak(time, value, start, stop):
             vertex = -b / (2 * a)
             if t0 <= vertex <= t2:
                 c = v1 - a * t1 * t1 - b * t1
-                return float(vertex), float(a * vertex * vertex + b * vertex + c)
+                top = a * vertex * vertex + b * vertex + c
+                if top - v1 <= v1 - min(v0, v2):
+                    return float(vertex), float(top)
     return float(t[index]), float(v[index])
 
 

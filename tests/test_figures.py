@@ -22,6 +22,15 @@ def test_peak_finds_time_and_height_between_samples():
     assert height == pytest.approx(0.8, abs=1e-4)
 
 
+def test_peak_ignores_a_kick_right_after_the_top_sample():
+    # Smooth top sampled every 0.1 us, then a 0.57 mV step down 1.6 ns after the top sample.
+    time = np.array([7.231e-6, 7.331e-6, 7.431e-6, 7.531e-6, 7.5326e-6, 7.536e-6, 7.6e-6])
+    value = np.array([0.26078, 0.26089, 0.26090, 0.26093, 0.26036, 0.26045, 0.26080])
+    at, height = figures.peak(time, value, 7e-6, 8e-6)
+    assert at == pytest.approx(7.531e-6)
+    assert height == pytest.approx(0.26093, abs=1e-6)
+
+
 def test_peak_of_a_falling_edge_is_the_window_start():
     time = np.linspace(0, 1, 101)
     at, height = figures.peak(time, 1 - time, 0.2, 0.8)
