@@ -44,10 +44,10 @@ Fold load in triode at ss_cold
 
 Replica offset moved the first stage
    The replica of IN that sets the discharge gate also feeds the shaper's
-   reference, and with a replica the size of the discharge it sat 13 mV above IN.
-   That offset appeared at the first shaper stage's output times its gain. The
-   replica is now a 2.7 um copy of the input device at 2 uA, which puts REP 2.6 mV
-   above IN at tt and 10 mV above it at ss 0 C with low R and C.
+   reference, so any offset between REP and IN appears at the first shaper stage's
+   output times its gain. The replica is now a 2.7 um copy of the input device at
+   2 uA (it was 2.4 um), which puts REP 2.6 mV above IN at tt and 10 mV above it at
+   ss 0 C with low R and C.
 
 Discharge noise under-reported
    The kit's BSIM4 gives the weak-inversion discharge about half the noise of
