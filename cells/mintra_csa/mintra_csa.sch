@@ -110,8 +110,8 @@ N 1000 20 1080 20 {lab=OUT}
 N 1080 20 1080 40 {lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 70 0 0 {name=CO model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l100 lab=VSS}
-T {Co 1 pF: 78 deg at ss_cold} 1100 60 0 0 0.2 0.2 {}
-T {without the detector} 1100 80 0 0 0.2 0.2 {}
+T {Co 1 pF: 78 deg at ss_cold} 1140 60 0 0 0.2 0.2 {}
+T {without the detector} 1140 80 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 60 460 0 0 {name=l18 lab=IB}
 N 60 460 60 490 {lab=IB}
 C {sky130_fd_pr/nfet_01v8.sym} 80 520 0 1 {name=MB0 W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
