@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -71,6 +72,10 @@ def peak(time, value, start, stop):
     if 0 < index < len(v) - 1:
         t0, t1, t2 = t[index - 1:index + 2]
         v0, v1, v2 = v[index - 1:index + 2]
+        # Refine only on a smooth top: a kick from another block right after the top
+        # sample, on a much shorter time step, would send the parabola far above the data.
+        if not 0.25 <= (t2 - t1) / (t1 - t0) <= 4:
+            return float(t1), float(v1)
         denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
         a = (t2 * (v1 - v0) + t1 * (v0 - v2) + t0 * (v2 - v1)) / denominator
         b = (t2 * t2 * (v0 - v1) + t1 * t1 * (v2 - v0) + t0 * t0 * (v1 - v2)) / denominator
@@ -78,7 +83,9 @@ def peak(time, value, start, stop):
             vertex = -b / (2 * a)
             if t0 <= vertex <= t2:
                 c = v1 - a * t1 * t1 - b * t1
-                return float(vertex), float(a * vertex * vertex + b * vertex + c)
+                top = a * vertex * vertex + b * vertex + c
+                if top - v1 <= v1 - min(v0, v2):
+                    return float(vertex), float(top)
     return float(t[index]), float(v[index])
 
 
@@ -186,7 +193,22 @@ def sim_figures(folder):
         "track_error_mv": worst_difference(time, peak_out, shaper, SIM_TRACK_INSTANTS) * 1e3,
         "held_error_600_mv": abs(error_600) * 1e3,
         "held_error_fs_mv": abs(error_fs) * 1e3,
-    }
+    } | csa_figures(folder)
+
+
+def csa_figures(folder):
+    data = load(folder / "sim_csa.dat")
+    top, headroom = csa_headroom(column(data, "time"), column(data, "v(xdut.csa)"), column(data, "v(xdut.xcsa.pc)"),
+                                 column(data, "@m.xdut.xcsa.xmp2.msky130_fd_pr__pfet_01v8[vdsat]"), 20e-6)
+    return {"csa_top_v": top, "csa_headroom_mv": headroom * 1e3}
+
+
+def csa_headroom(time, output, cascode_source, cascode_vdsat, start):
+    """Highest preamplifier output after a time, and its distance to the level where the load cascode leaves saturation."""
+    mask = window(time, start, time[-1])
+    index = int(np.argmax(output[mask]))
+    top = float(output[mask][index])
+    return top, float(cascode_source[mask][index] - abs(cascode_vdsat[mask][index])) - top
 
 
 STUCK_CURRENT = 0.1e-6
@@ -225,14 +247,101 @@ def startup_figures(folder):
     return {"startup_us": worst * 1e6}
 
 
-def spectrum_power(path):
-    """Frequency and the summed squared density of every column of a noise file."""
-    data = load(path)
-    frequency = column(data, "frequency")
-    columns = [value for name, value in data.items() if name != "frequency"]
-    if not columns:
-        raise MeasureError(f"{path} holds no noise column")
-    return frequency, np.sqrt(sum(value ** 2 for value in columns))
+def read_raw(path):
+    """Vectors of an ngspice binary raw file holding one plot of real data, by name."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"missing {path}")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    header = blob[:marker].decode("ascii", "replace").splitlines()
+    fields, names = {}, []
+    for index, line in enumerate(header):
+        if line.startswith("Variables:"):
+            names = [entry.split()[1] for entry in header[index + 1:] if len(entry.split()) >= 2]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise MeasureError(f"{path}: only real data can be read, not {fields.get('Flags')!r}")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header gives no variable or point count") from None
+    if len(names) != count or points < 2:
+        raise MeasureError(f"{path}: header lists {len(names)} of {count} variables over {points} points")
+    data = blob[marker + len(b"Binary:\n"):]
+    if len(data) != 8 * count * points:
+        raise MeasureError(f"{path}: {len(data)} bytes of data, expected {8 * count * points}")
+    table = np.frombuffer(data, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: data holds nan or inf")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+# Parts of a BSIM4 device's noise, which ngspice lists beside the device's total
+NOISE_PARTS = {"1overf", "id", "igs", "igd", "igb", "rd", "rs", "rg", "rbps", "rbpd", "rbpb", "rbdb", "rbsb",
+               "corl", "gnoi"}
+
+
+def noise_source(name):
+    """Instance path of a device's total output noise vector, or None for a part, a sum or the frequency."""
+    if not name.startswith("onoise") or name in ("onoise_spectrum", "onoise_total"):
+        return None
+    if name.endswith(("_thermal", "_1overf")):
+        return None
+    if name.startswith("onoise_r."):
+        return name[len("onoise_r."):]
+    if name.startswith("onoise_"):
+        return name[len("onoise_"):]
+    # onoise.m.PATH.ELEMENT for the device, with .PART added for its parts
+    words = name.split(".")
+    if len(words) < 4 or words[-1] in NOISE_PARTS:
+        return None
+    return ".".join(words[2:-1])
+
+
+# Shares of the enc bench, first match wins; the rest takes what none matches
+ENC_SHARES = (
+    ("input", r"xdut\.xcsa\.xm1"),
+    ("feedback_model", r"xdut\.xcsa\.xmf"),
+    ("feedback_correction", r"rfb_correction"),
+    ("leakage", r"rleak_noise"),
+    ("preamp_other", r"xdut\.xcsa\.[^.]+"),
+    ("rd", r"xdut\.xshaper\.xrd"),
+    ("reference", r"xdut\.xshaper\.xmr[^.]*"),
+    ("first_stage", r"xdut\.xshaper\.(xm1[^.]*|xm3[^.]*|xrcd|xri|xrfi|xrx|xrl[1256])"),
+    ("sallen_key", r"xdut\.xshaper\.(xm2[^.]*|xrs[12]|xrf2|xrg2)"),
+    ("ramp", r"xdut\.xinject\.[^.]+"),
+    ("bias", r"xdut\.xbias\.[^.]+"),
+)
+
+
+def noise_shares(spectra, gain, shares=ENC_SHARES):
+    """ENC of each share of an output noise plot, in electrons, with 'rest' for the unmatched devices.
+
+    The shares must add up, in quadrature, to the plot's own total within 1%."""
+    frequency = column(spectra, "frequency")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("noise frequencies must rise")
+    if gain <= 0:
+        raise MeasureError("the gain per electron must be positive")
+    patterns = [(share, re.compile(pattern + r"(\..*)?")) for share, pattern in shares]
+    power = {share: 0.0 for share, _ in shares} | {"rest": 0.0}
+    for name, density in spectra.items():
+        source = noise_source(name)
+        if source is None:
+            continue
+        share = next((share for share, pattern in patterns if pattern.fullmatch(source)), "rest")
+        power[share] += float(np.trapezoid(density ** 2, frequency))
+    total = float(np.trapezoid(column(spectra, "onoise_spectrum") ** 2, frequency))
+    found = sum(power.values())
+    if total <= 0 or abs(found - total) > 0.02 * total:
+        raise MeasureError(f"device shares add to {math.sqrt(max(found, 0)) / gain:.3g} e-, "
+                           f"the spectrum to {math.sqrt(max(total, 0)) / gain:.3g} e-")
+    return {share: math.sqrt(value) / gain for share, value in power.items()}
 
 
 def enc_figures(folder, charge=600):
@@ -243,10 +352,46 @@ def enc_figures(folder, charge=600):
     gain = (top - base) / charge
     if gain <= 0:
         raise MeasureError("the test pulse gave no positive peak")
+    spectra = read_raw(folder / "enc_noise.raw")
+    shares = noise_shares(spectra, gain)
+    correction = load(folder / "enc_feedback.dat")
+    found = {"enc_e": enc_electrons(column(spectra, "frequency"), column(spectra, "onoise_spectrum"), gain),
+             "gain_uv_per_e": gain * 1e6,
+             "feedback_gds_ps": float(column(correction, "feedback_gds")[0]) * 1e12}
+    for share, value in shares.items():
+        if share != "feedback_correction":
+            found[f"enc_{share}_e"] = value
+    # The kit model's share of the feedback MOS, and the share with the missing 4kT gds added
+    found["enc_feedback_e"] = math.hypot(shares["feedback_model"], shares["feedback_correction"])
+    return found
+
+
+def supply_rejection(frequency, shaper_per_volt, gain, low=1e3, high=10e6):
+    """Worst shaper response to supply ripple between two frequencies, in electrons per mV of ripple."""
+    frequency, shaper_per_volt = np.asarray(frequency, float), np.asarray(shaper_per_volt, float)
+    if gain <= 0:
+        raise MeasureError("the gain per electron must be positive")
+    mask = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if mask.sum() < 2:
+        raise MeasureError(f"fewer than two frequencies between {low:g} and {high:g} Hz")
+    if frequency[mask][0] > low * 1.01 or frequency[mask][-1] < high * 0.99:
+        raise MeasureError(f"the sweep does not reach from {low:g} to {high:g} Hz")
+    return float(np.max(shaper_per_volt[mask])) * 1e-3 / gain
+
+
+def psrr_figures(folder, charge=600):
+    pulse = load(folder / "psrr_pulse.dat")
+    time, shaper = column(pulse, "time"), column(pulse, "v(xdut.shaper)")
+    base = mean_between(time, shaper, 3e-6, 4.9e-6)
+    _, top = peak(time, shaper, 5e-6, 15e-6)
+    gain = (top - base) / charge
+    if gain <= 0:
+        raise MeasureError("the test pulse gave no positive peak")
     found = {"gain_uv_per_e": gain * 1e6}
-    for name, file in (("enc_e", "enc_total"), ("enc_feedback_e", "enc_feedback"), ("enc_rd_e", "enc_rd"),
-                       ("enc_reference_e", "enc_reference"), ("enc_ramp_e", "enc_ramp")):
-        found[name] = enc_electrons(*spectrum_power(folder / f"{file}.dat"), gain)
+    for supply in ("vdd", "vddpa"):
+        data = load(folder / f"psrr_{supply}.dat")
+        found[f"psrr_{supply}_e_per_mv"] = supply_rejection(column(data, "frequency"), column(data, "shaper_per_volt"),
+                                                            gain)
     return found
 
 
@@ -426,8 +571,8 @@ def readback_figures(folder):
     return found
 
 
-BENCHES = {"sim": sim_figures, "startup": startup_figures, "enc": enc_figures, "mc": mc_figures, "inl": inl_figures,
-           "readback": readback_figures}
+BENCHES = {"sim": sim_figures, "startup": startup_figures, "enc": enc_figures, "psrr": psrr_figures, "mc": mc_figures,
+           "inl": inl_figures, "readback": readback_figures}
 
 
 def main():

@@ -22,6 +22,15 @@ def test_peak_finds_time_and_height_between_samples():
     assert height == pytest.approx(0.8, abs=1e-4)
 
 
+def test_peak_ignores_a_kick_right_after_the_top_sample():
+    # Smooth top sampled every 0.1 us, then a 0.57 mV step down 1.6 ns after the top sample.
+    time = np.array([7.231e-6, 7.331e-6, 7.431e-6, 7.531e-6, 7.5326e-6, 7.536e-6, 7.6e-6])
+    value = np.array([0.26078, 0.26089, 0.26090, 0.26093, 0.26036, 0.26045, 0.26080])
+    at, height = figures.peak(time, value, 7e-6, 8e-6)
+    assert at == pytest.approx(7.531e-6)
+    assert height == pytest.approx(0.26093, abs=1e-6)
+
+
 def test_peak_of_a_falling_edge_is_the_window_start():
     time = np.linspace(0, 1, 101)
     at, height = figures.peak(time, 1 - time, 0.2, 0.8)
@@ -120,6 +129,9 @@ def synthetic_sim(path, vdd=1.8):
     held = np.where(((time > 22.5e-6) & (time < 32e-6)) | ((time > 42.5e-6) & (time < 45e-6)), vdd, 0.0)
     write_columns(path / "sim.dat", {"time": time, "v(xdut.shaper)": shaper, "v(peak)": peak,
                                       "v(disc)": disc, "v(held)": held, "v(vbl)": np.full_like(time, 0.25)})
+    csa = 0.82 + np.where(time > 20e-6, 0.003, 0.0) + np.where(time > 40e-6, 0.13, 0.0)
+    write_columns(path / "sim_csa.dat", {"time": time, "v(xdut.csa)": csa, "v(xdut.xcsa.pc)": np.full_like(time, 1.45),
+                                          "@m.xdut.xcsa.xmp2.msky130_fd_pr__pfet_01v8[vdsat]": np.full_like(time, 0.1)})
 
 
 def test_sim_figures_of_a_synthetic_run(tmp_path, monkeypatch):
@@ -137,6 +149,31 @@ def test_sim_figures_of_a_synthetic_run(tmp_path, monkeypatch):
     assert found["track_error_mv"] == pytest.approx(14.4 * math.exp(-2.1 ** 2), rel=1e-3)
     assert found["held_error_600_mv"] == pytest.approx(0, abs=0.01)
     assert found["held_error_fs_mv"] == pytest.approx(0, abs=0.01)
+    assert found["csa_top_v"] == pytest.approx(0.953, abs=1e-9)
+    assert found["csa_headroom_mv"] == pytest.approx(397, abs=1e-6)
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_csa_headroom_at_the_highest_output(late):
+    time = np.linspace(0, 60e-6, 601)
+    output = np.full_like(time, 0.8)
+    at = 50e-6 if late else 25e-6
+    output[np.argmin(abs(time - at))] = 1.2
+    output[np.argmin(abs(time - (25e-6 if late else 50e-6)))] = 1.1
+    source = np.where(time > 40e-6, 1.25, 1.35)
+    vdsat = np.full_like(time, -0.12)
+    # Early the limit is 1.23 V, late 1.13 V, so the same 1.2 V top leaves +30 or -70 mV.
+    top, headroom = figures.csa_headroom(time, output, source, vdsat, 20e-6)
+    assert top == pytest.approx(1.2)
+    assert headroom == pytest.approx(-0.07 if late else 0.03, abs=1e-9)
+
+
+def test_sim_figures_refuse_a_missing_preamplifier_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    synthetic_sim(tmp_path)
+    (tmp_path / "sim_csa.dat").unlink()
+    with pytest.raises(MeasureError):
+        figures.sim_figures(tmp_path)
 
 
 def test_sim_figures_refuse_a_missing_column(tmp_path):
@@ -177,23 +214,107 @@ def test_held_heights_against_each_own_baseline():
     assert heights == pytest.approx([0.30, 0.20])
 
 
+def write_raw(path, columns, flags="real", points=None, cut=0):
+    """An ngspice binary raw file of one plot, as ngspice writes it."""
+    names = list(columns)
+    count = len(next(iter(columns.values())))
+    header = ["Title: test", "Date: today", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {points or count}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    data = np.column_stack([np.asarray(columns[name], float) for name in names]).astype("<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data[:len(data) - cut])
+
+
+def test_read_raw_gives_each_vector(tmp_path):
+    write_raw(tmp_path / "a.raw", {"frequency": [1.0, 2.0, 3.0], "onoise_spectrum": [4.0, 5.0, 6.0]})
+    found = figures.read_raw(tmp_path / "a.raw")
+    assert list(found["frequency"]) == [1.0, 2.0, 3.0]
+    assert list(found["onoise_spectrum"]) == [4.0, 5.0, 6.0]
+
+
+@pytest.mark.parametrize("flags, points, cut", [("complex", None, 0), ("real", 4, 0), ("real", None, 8)])
+def test_read_raw_refuses_garbled_files(tmp_path, flags, points, cut):
+    write_raw(tmp_path / "a.raw", {"frequency": [1.0, 2.0, 3.0], "onoise_spectrum": [4.0, 5.0, 6.0]},
+              flags=flags, points=points, cut=cut)
+    with pytest.raises(MeasureError):
+        figures.read_raw(tmp_path / "a.raw")
+    with pytest.raises(MeasureError):
+        figures.read_raw(tmp_path / "none.raw")
+
+
+@pytest.mark.parametrize("name, source", [
+    ("onoise.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8", "xdut.xcsa.xm1"),
+    ("onoise.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8.1overf", None),
+    ("onoise.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8.id", None),
+    ("onoise_r.xdut.xshaper.xrd.rbody", "xdut.xshaper.xrd.rbody"),
+    ("onoise_r.xdut.xshaper.xrd.rbody_thermal", None),
+    ("onoise_rleak_noise", "rleak_noise"),
+    ("onoise_rleak_noise_1overf", None),
+    ("onoise_spectrum", None),
+    ("frequency", None),
+])
+def test_noise_source_of_each_name(name, source):
+    assert figures.noise_source(name) == source
+
+
+def white_spectra(densities):
+    """Spectra of white sources over 0 to 1 MHz, with their sum as the total."""
+    frequency = np.array([0.0, 0.5e6, 1e6])
+    spectra = {"frequency": frequency}
+    for name, density in densities.items():
+        spectra[name] = np.full(3, density)
+    spectra["onoise_spectrum"] = np.full(3, math.sqrt(sum(value ** 2 for value in densities.values())))
+    return spectra
+
+
+SHARES = (("input", r"xdut\.xcsa\.xm1"), ("preamp_other", r"xdut\.xcsa\.[^.]+"))
+
+
+@pytest.mark.parametrize("first, second", [(3e-6, 4e-6), (4e-6, 3e-6)])
+def test_noise_shares_of_white_sources(first, second):
+    spectra = white_spectra({"onoise.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8": first,
+                             "onoise.m.xdut.xcsa.xm10.msky130_fd_pr__nfet_01v8": second,
+                             "onoise_r.xdut.xshaper.xrd.rbody": 1e-6})
+    shares = figures.noise_shares(spectra, 1e-5, SHARES)
+    # 1 uV/sqrt(Hz) over 1 MHz is 1 mV rms, 100 e- at 10 uV per electron; xm10 is not the input device.
+    assert shares["input"] == pytest.approx(first * 1e8, rel=1e-9)
+    assert shares["preamp_other"] == pytest.approx(second * 1e8, rel=1e-9)
+    assert shares["rest"] == pytest.approx(100, rel=1e-9)
+
+
+def test_noise_shares_refuse_a_total_they_do_not_explain():
+    spectra = white_spectra({"onoise.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8": 3e-6})
+    spectra["onoise_spectrum"] = np.full(3, 6e-6)
+    with pytest.raises(MeasureError):
+        figures.noise_shares(spectra, 1e-5, SHARES)
+    with pytest.raises(MeasureError):
+        figures.noise_shares(white_spectra({"onoise_rleak_noise": 1e-6}), 0.0, SHARES)
+
+
 def test_enc_figures_scale_with_the_gain(tmp_path):
-    frequency = np.array([1.0, 1e6])
-    write_columns(tmp_path / "enc_total.dat", {"frequency": frequency, "onoise_spectrum": np.full(2, 1e-6)})
-    write_columns(tmp_path / "enc_feedback.dat", {"frequency": frequency, "a": np.full(2, 0.3e-6)})
-    write_columns(tmp_path / "enc_rd.dat", {"frequency": frequency, "a": np.full(2, 0.3e-6), "b": np.full(2, 0.4e-6)})
-    write_columns(tmp_path / "enc_reference.dat", {"frequency": frequency, "a": np.full(2, 0.1e-6)})
-    write_columns(tmp_path / "enc_ramp.dat", {"frequency": frequency, "a": np.full(2, 0.03e-6), "b": np.full(2, 0.04e-6)})
+    spectra = white_spectra({"onoise.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8": 0.6e-6,
+                             "onoise.m.xdut.xcsa.xmf.msky130_fd_pr__nfet_01v8": 0.3e-6,
+                             "onoise_rfb_correction": 0.4e-6,
+                             "onoise_r.xdut.xshaper.xrd.rbody": 0.5e-6,
+                             "onoise.m.xdut.xinject.xmb0.msky130_fd_pr__nfet_01v8": 0.2e-6})
+    write_raw(tmp_path / "enc_noise.raw", spectra)
+    write_columns(tmp_path / "enc_feedback.dat", {"frequency": [2e5, 4e5], "feedback_gds": [1.35e-10, 1.35e-10],
+                                                  "model_density": [1e-16, 1e-16], "four_kt": [1.66e-20, 1.66e-20],
+                                                  "correction": [1e10, 1e10]})
     time = np.arange(0, 20e-6, 10e-9)
     shaper = 0.25 + 0.012 * np.exp(-((time - 7e-6) / 0.6e-6) ** 2)
     write_columns(tmp_path / "enc_pulse.dat", {"time": time, "v(xdut.shaper)": shaper})
     found = figures.enc_figures(tmp_path)
     # 600 e- give 12 mV, 20 uV per electron; 1 uV/sqrt(Hz) over 1 MHz is 1 mV rms, so 50 e-.
     assert found["gain_uv_per_e"] == pytest.approx(20, rel=1e-3)
-    assert found["enc_e"] == pytest.approx(50, rel=1e-3)
+    assert found["enc_e"] == pytest.approx(50 * math.sqrt(0.9), rel=1e-3)
+    assert found["enc_input_e"] == pytest.approx(30, rel=1e-3)
     assert found["enc_rd_e"] == pytest.approx(25, rel=1e-3)
-    assert found["enc_feedback_e"] == pytest.approx(15, rel=1e-3)
-    assert found["enc_ramp_e"] == pytest.approx(2.5, rel=1e-3)
+    assert found["enc_ramp_e"] == pytest.approx(10, rel=1e-3)
+    assert found["enc_feedback_model_e"] == pytest.approx(15, rel=1e-3)
+    assert found["enc_feedback_e"] == pytest.approx(25, rel=1e-3)
+    assert found["enc_rest_e"] == pytest.approx(0, abs=1e-9)
+    assert found["feedback_gds_ps"] == pytest.approx(135, rel=1e-6)
 
 
 SHAPE = 0.8 / 3 ** 3 * np.exp(3)
@@ -404,3 +525,37 @@ def test_held_error_refuses_a_window_without_samples():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError):
         figures.held_error(time, time, time, 2e-6, 3e-6, 0.5e-6)
+@pytest.mark.parametrize("reverse", [False, True])
+def test_supply_rejection_takes_the_worst_inside_the_band(reverse):
+    frequency = np.logspace(2, 8, 61)
+    response = np.full_like(frequency, 0.01)
+    response[frequency < 1e3] = 100.0
+    response[frequency > 1e7] = 100.0
+    inside = np.nonzero((frequency > 2e3) & (frequency < 5e6))[0]
+    response[inside[1 if reverse else -2]] = 2.0
+    response[inside[-2 if reverse else 1]] = 1.0
+    # 2 V per V is 2 mV per mV of ripple; at 20 uV per electron that is 100 e- per mV.
+    assert figures.supply_rejection(frequency, response, 20e-6) == pytest.approx(100, rel=1e-9)
+
+
+def test_supply_rejection_refuses_a_short_sweep_or_no_gain():
+    frequency = np.logspace(3, 6, 31)
+    with pytest.raises(MeasureError):
+        figures.supply_rejection(frequency, np.ones_like(frequency), 20e-6)
+    with pytest.raises(MeasureError):
+        figures.supply_rejection(np.logspace(3, 7, 41), np.ones(41), 0.0)
+
+
+def test_psrr_figures_of_a_synthetic_run(tmp_path):
+    time = np.arange(0, 20e-6, 10e-9)
+    write_columns(tmp_path / "psrr_pulse.dat", {"time": time,
+                                                "v(xdut.shaper)": 0.25 + 0.012 * np.exp(-((time - 7e-6) / 0.6e-6) ** 2)})
+    frequency = np.logspace(3, 7, 81)
+    write_columns(tmp_path / "psrr_vdd.dat", {"frequency": frequency, "shaper_per_volt": np.full(81, 0.2)})
+    write_columns(tmp_path / "psrr_vddpa.dat", {"frequency": frequency, "shaper_per_volt": np.full(81, 40.0)})
+    found = figures.psrr_figures(tmp_path)
+    assert found["psrr_vdd_e_per_mv"] == pytest.approx(10, rel=1e-3)
+    assert found["psrr_vddpa_e_per_mv"] == pytest.approx(2000, rel=1e-3)
+    (tmp_path / "psrr_vddpa.dat").unlink()
+    with pytest.raises(MeasureError):
+        figures.psrr_figures(tmp_path)
