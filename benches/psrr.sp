@@ -3,7 +3,8 @@ MINTRA channel supply rejection: AC from VDD and from VDDPA to the shaper output
 .include $ROOT/netlist/mintra_channel.spice
 .include $ROOT/netlist/mintra_sequencer_idle.spice
 
-.param q600=600 tq=20n echarge=1.602177e-19
+* Each charge is a trapezoid 2 ns up, 16 ns flat and 2 ns down: its area is 18 ns times its height
+.param q600=600 tq=18n echarge=1.602177e-19
 
 * Supply and references through their source impedance; the control section puts
 * the AC ripple on one supply at a time
