@@ -324,7 +324,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1760 -560 0 1 {name=MXD W=1 L=1 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 -560 0 0 {name=MCH W=2 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -560 0 0 {name=MCH W=3 L=1 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -339,9 +339,11 @@ C {devices/lab_pin.sym} 1740 -560 0 0 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 1880 -590 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 1880 -560 0 1 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 1740 -500 0 0 {name=l84 lab=X}
-T {X diode and charge source, 1:2, regular pfet:
-off at VDD - 0.5 V, 1 um length for matching,
-3 uA peak (2 pF at 1.5 V/us) at ss 1.62 V} 1900 -700 0 0 0.2 0.2 {}
+T {X diode and charge source, 1:3, regular pfet:
+off at VDD - 0.5 V, 1 um length for matching; the folded
+branch gives X at most 0.95 uA, so 1:3 sources 2.8 uA, above
+the 2 uA of a full-scale rise (1:2 gave 1.9 uA, 1:4 cost the
+hold loop its margin)} 1900 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 -420 0 0 {name=MQS W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -360,7 +362,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1860 -420 0 0 {name=MPDS W=0.42 L=0.15 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 -300 0 0 {name=MPD W=0.84 L=17 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -300 0 0 {name=MPD W=1.26 L=17 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -372,7 +374,7 @@ C {devices/lab_pin.sym} 1880 -420 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 1840 -300 0 0 {name=l92 lab=IB}
 C {devices/lab_pin.sym} 1880 -300 0 1 {name=l93 lab=VSS}
 C {devices/lab_pin.sym} 1880 -270 0 1 {name=l94 lab=VSS}
-T {class-A balance: 55 nA out of X and twice that
+T {class-A balance: 55 nA out of X and three times that
 out of MID, both 17 um long; the amplifier then
 carries no current at balance, and X stays fast} 1640 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 -420 0 0 {name=MRSS W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -401,7 +403,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 -420 0 0 {name=MS1P W=0.42 L=0.35 nf=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 -420 0 0 {name=MDI W=1 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 -420 0 0 {name=MDI W=16 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -441,9 +443,10 @@ C {devices/lab_pin.sym} 2440 -560 0 1 {name=l109 lab=VDD}
 C {devices/lab_pin.sym} 2500 -500 0 0 {name=l110 lab=SAMPLE_B}
 C {devices/lab_pin.sym} 2540 -500 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 2540 -470 0 1 {name=l112 lab=VSS}
-T {one-way diode MDI, lvt 1/2 um: 0.45 V drop at the
-top of the range at 1.62 V, long L for low reverse
-leakage; its gate is tied low in hold} 2380 -700 0 0 0.2 0.2 {}
+T {one-way diode MDI, lvt 16/0.5 um in two fingers: near weak
+inversion at 2 uA, so the full-scale top (1.03 V at ff, 1.62 V)
+fits under MCH; 1/2 um starved VH by 80 mV mid-rise and missed
+the 600 e- held error; its gate is tied low in hold} 2380 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -300 0 0 {name=CH1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 -300 0 0 {name=CH2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 -300 0 0 {name=CH3 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}

@@ -42,13 +42,13 @@ N 320 60 320 40 {lab=READY_N}
 N 320 40 340 40 {lab=READY_N}
 C {devices/lab_pin.sym} 500 0 0 1 {name=lq200 lab=READY}
 C {devices/lab_pin.sym} 520 160 0 1 {name=lqn200 lab=READY_N}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 260 0 0 {name=CXRLQ model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 260 0 0 {name=CXRLN model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 260 0 0 {name=CXRLQ model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 260 0 0 {name=CXRLN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 230 0 0 {name=lcq200 lab=READY}
 C {devices/lab_pin.sym} 600 290 0 0 {name=lcqs200 lab=VSS}
 C {devices/lab_pin.sym} 680 230 0 0 {name=lcn200 lab=READY_N}
 C {devices/lab_pin.sym} 680 290 0 0 {name=lcns200 lab=VSS}
-T {34 fF MIM on each latch net} 580 310 0 0 0.2 0.2 {}
+T {0.3 pF MIM on each latch net: an edge elsewhere cannot flip it} 580 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 340 -40 0 0 {name=lra lab=ARMED}
 C {devices/lab_pin.sym} 340 0 0 0 {name=lrb lab=RST}
 T {Arming latch} 900 -120 0 0 0.4 0.4 {}
@@ -71,13 +71,13 @@ N 1020 60 1020 20 {lab=ARMED_N}
 N 1020 20 1040 20 {lab=ARMED_N}
 C {devices/lab_pin.sym} 1200 0 0 1 {name=lq900 lab=ARMED}
 C {devices/lab_pin.sym} 1220 160 0 1 {name=lqn900 lab=ARMED_N}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 260 0 0 {name=CXALQ model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 260 0 0 {name=CXALN model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 260 0 0 {name=CXALQ model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 260 0 0 {name=CXALN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 230 0 0 {name=lcq900 lab=ARMED}
 C {devices/lab_pin.sym} 1300 290 0 0 {name=lcqs900 lab=VSS}
 C {devices/lab_pin.sym} 1380 230 0 0 {name=lcn900 lab=ARMED_N}
 C {devices/lab_pin.sym} 1380 290 0 0 {name=lcns900 lab=VSS}
-T {34 fF MIM on each latch net} 1280 310 0 0 0.2 0.2 {}
+T {0.3 pF MIM on each latch net: an edge elsewhere cannot flip it} 1280 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1040 -20 0 0 {name=lar lab=RST}
 T {Charging-seen latch} 1600 -120 0 0 0.4 0.4 {}
 C {sky130_stdcells/and2b_1.sym} 1620 140 0 0 {name=XSS VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -99,13 +99,13 @@ N 1720 60 1720 20 {lab=SEEN_N}
 N 1720 20 1740 20 {lab=SEEN_N}
 C {devices/lab_pin.sym} 1900 0 0 1 {name=lq1600 lab=SEEN}
 C {devices/lab_pin.sym} 1920 160 0 1 {name=lqn1600 lab=SEEN_N}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 260 0 0 {name=CXSLQ model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 260 0 0 {name=CXSLN model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 260 0 0 {name=CXSLQ model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 260 0 0 {name=CXSLN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 230 0 0 {name=lcq1600 lab=SEEN}
 C {devices/lab_pin.sym} 2000 290 0 0 {name=lcqs1600 lab=VSS}
 C {devices/lab_pin.sym} 2080 230 0 0 {name=lcn1600 lab=SEEN_N}
 C {devices/lab_pin.sym} 2080 290 0 0 {name=lcns1600 lab=VSS}
-T {34 fF MIM on each latch net} 1980 310 0 0 0.2 0.2 {}
+T {0.3 pF MIM on each latch net: an edge elsewhere cannot flip it} 1980 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1740 -20 0 0 {name=lsr lab=RST}
 T {Hold latch} 2300 -120 0 0 0.4 0.4 {}
 C {sky130_stdcells/and2_1.sym} 2320 140 0 0 {name=XHS VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -127,13 +127,13 @@ N 2420 60 2420 20 {lab=HOLD_N}
 N 2420 20 2440 20 {lab=HOLD_N}
 C {devices/lab_pin.sym} 2600 0 0 1 {name=lq2300 lab=HOLD}
 C {devices/lab_pin.sym} 2620 160 0 1 {name=lqn2300 lab=HOLD_N}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 260 0 0 {name=CXHLQ model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2780 260 0 0 {name=CXHLN model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 260 0 0 {name=CXHLQ model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2780 260 0 0 {name=CXHLN model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 230 0 0 {name=lcq2300 lab=HOLD}
 C {devices/lab_pin.sym} 2700 290 0 0 {name=lcqs2300 lab=VSS}
 C {devices/lab_pin.sym} 2780 230 0 0 {name=lcn2300 lab=HOLD_N}
 C {devices/lab_pin.sym} 2780 290 0 0 {name=lcns2300 lab=VSS}
-T {34 fF MIM on each latch net} 2680 310 0 0 0.2 0.2 {}
+T {0.3 pF MIM on each latch net: an edge elsewhere cannot flip it} 2680 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2440 -20 0 0 {name=lhr lab=RST}
 T {Switch controls} 0 440 0 0 0.4 0.4 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 200 560 0 0 {name=XDLY VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
