@@ -55,7 +55,7 @@ cheld held 0 20f
 xdut vdd 0 vddpa in vbl vth ical rst clk rst_n test_en start inj0 inj1 inj2 inj3 burst0 burst1 burst2 burst3
 + lowrange_in sel_in disc held peak tout busy hits0 hits1 hits2 hits3 hits4 hits5 hits6 hits7 mintra_channel
 
-.option gmin=1e-15 method=gear
+.option gmin=1e-15 method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -204,7 +204,7 @@ T {cascodes, 4/2 um: weak inversion, long L for
 output resistance (offset moves with output level)} 1420 -520 0 0 0.2 0.2 {}
 T {mirror 8/4 um, nf=2: low V_DS at saturation,
 long L so its Early error stays under 0.1 mV} 1420 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -640 0 0 {name=MPT W=8 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -640 0 0 {name=MPT W=16 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -216,7 +216,7 @@ N 1100 -440 1100 -410 {lab=TAILP}
 C {devices/lab_pin.sym} 1000 -670 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 1000 -640 0 1 {name=l55 lab=VDD}
 C {devices/lab_pin.sym} 960 -640 0 0 {name=l56 lab=PB}
-T {1 uA tail} 1020 -660 0 0 0.2 0.2 {}
+T {2 uA tail: sets the most that X can carry} 1020 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -380 0 0 {name=MPH W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -324,7 +324,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1760 -560 0 1 {name=MXD W=1 L=1 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 1860 -560 0 0 {name=MCH W=3 L=1 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -560 0 0 {name=MCH W=2 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -339,11 +339,10 @@ C {devices/lab_pin.sym} 1740 -560 0 0 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 1880 -590 0 1 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 1880 -560 0 1 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 1740 -500 0 0 {name=l84 lab=X}
-T {X diode and charge source, 1:3, regular pfet:
-off at VDD - 0.5 V, 1 um length for matching; the folded
-branch gives X at most 0.95 uA, so 1:3 sources 2.8 uA, above
-the 2 uA of a full-scale rise (1:2 gave 1.9 uA, 1:4 cost the
-hold loop its margin)} 1900 -700 0 0 0.2 0.2 {}
+T {X diode and charge source, 1:2, regular pfet:
+off at VDD - 0.5 V, 1 um length for matching; X takes
+at most the PMOS pair's tail, so MCH sources 2.7 uA at
+ss 1.62 V, above the 2 uA of a full-scale rise} 1900 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 -420 0 0 {name=MQS W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -362,7 +361,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1860 -420 0 0 {name=MPDS W=0.42 L=0.15 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 -300 0 0 {name=MPD W=1.26 L=17 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -300 0 0 {name=MPD W=0.84 L=17 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -374,7 +373,7 @@ C {devices/lab_pin.sym} 1880 -420 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 1840 -300 0 0 {name=l92 lab=IB}
 C {devices/lab_pin.sym} 1880 -300 0 1 {name=l93 lab=VSS}
 C {devices/lab_pin.sym} 1880 -270 0 1 {name=l94 lab=VSS}
-T {class-A balance: 55 nA out of X and three times that
+T {class-A balance: 55 nA out of X and twice that
 out of MID, both 17 um long; the amplifier then
 carries no current at balance, and X stays fast} 1640 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 -420 0 0 {name=MRSS W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -403,7 +402,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 -420 0 0 {name=MS1P W=0.42 L=0.35 nf=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 -420 0 0 {name=MDI W=16 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 -420 0 0 {name=MDI W=8 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -443,10 +442,10 @@ C {devices/lab_pin.sym} 2440 -560 0 1 {name=l109 lab=VDD}
 C {devices/lab_pin.sym} 2500 -500 0 0 {name=l110 lab=SAMPLE_B}
 C {devices/lab_pin.sym} 2540 -500 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 2540 -470 0 1 {name=l112 lab=VSS}
-T {one-way diode MDI, lvt 16/0.5 um in two fingers: near weak
+T {one-way diode MDI, lvt 8/0.5 um in two fingers: near weak
 inversion at 2 uA, so the full-scale top (1.03 V at ff, 1.62 V)
-fits under MCH; 1/2 um starved VH by 80 mV mid-rise and missed
-the 600 e- held error; its gate is tied low in hold} 2380 -700 0 0 0.2 0.2 {}
+fits under MCH; 1/2 um starved VH by 80 mV mid-rise, and 16 um
+kicks VH down by 1 mV when its gate is tied low in hold} 2380 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -300 0 0 {name=CH1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 -300 0 0 {name=CH2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 -300 0 0 {name=CH3 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
@@ -479,6 +478,13 @@ C {devices/lab_pin.sym} 2700 -420 0 0 {name=l122 lab=SEPARATE}
 C {devices/lab_pin.sym} 2740 -420 0 1 {name=l123 lab=VDD}
 T {S3: PEAK off MID while armed, on MID in
 track and hold, so MID follows PEAK in hold} 2580 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -300 0 0 {name=CPK model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+N 2740 -390 2800 -390 {lab=PEAK}
+N 2800 -390 2800 -330 {lab=PEAK}
+C {devices/lab_pin.sym} 2800 -270 0 0 {name=l250 lab=VSS}
+T {0.5 pF on PEAK: with the
+ADC's 1 pF, 48 deg in hold
+at ff_hot instead of 41} 2830 -330 0 0 0.2 0.2 {}
 T {Stop comparator} 2840 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2860 -560 0 0 {name=MDT W=1.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
