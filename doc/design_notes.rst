@@ -134,6 +134,18 @@ Baseline step after a full-scale pulse
    A 2.9 nA holder tail let one full-scale pulse step the baseline by 5 mV. The
    tail is now 0.4 nA.
 
+Gain 8% above the level plan
+   After the noise rework the shaper gave 26.0 uV per electron at tt instead of
+   24, and at ff_hot the full scale reached 0.83 V above the baseline, past the
+   stretcher's reach at 1.62 V (4 to 7% compression in the mismatch runs). The
+   inverting stage's input resistor is now 162 kOhm instead of 150 kOhm, for a
+   gain of 1.62 and 24.4 uV per electron at tt (658 mV for 27,000 e-).
+
+Inverting stage margin
+   The inverting stage's loop had 38 deg at tt with a 0.3 pF Miller capacitor,
+   and 35 deg once its gain was lowered, because the feedback factor rose. With
+   0.8 pF it has 62 deg at tt and 56 deg at ff_hot (loops bench).
+
 REF buffer margin
    With 2 uA in its output device and a 1.8 pF Miller capacitor the REF buffer had
    31 deg at ff_hot. It now has 3 uA and 5 pF, for 55 to 69 deg over the three
@@ -202,8 +214,59 @@ Latches flipped inside one time step
    With ngspice's default charge tolerance, steps across the edges of DISC and
    STOP let the few-fF nodes of flip-flops and latches settle on the wrong side
    (a hold set at the arming edge, at tt and ff_hot). The control uses NOR
-   latches with a 34 fF MIM unit on each latch net instead of edge-triggered
-   flip-flops, and the block bench runs with chgtol=1e-16 and trtol=1.
+   latches instead of edge-triggered flip-flops, and the block bench runs with
+   chgtol=1e-16 and trtol=1.
+
+Arming latch set with DISC high
+   In the channel's sim bench at ff_hot (100 ns maximum step) the arming, seen
+   and hold latches all flipped in one step 15 ns before DISC rose, so the
+   27,000 e- pulse was held at 0.26 V. At ss_cold the arming latch flipped in
+   the step just before DISC fell after the tail reset, with READY low, and the
+   stretcher held again with no new pulse. Each flip followed a step that ngspice
+   rejected and retried at an eighth of its length. With 34 fF per latch net it
+   happened with every solver setting tried at 100 ns except reltol=1e-4. The
+   latch nets now carry 0.3 pF each, the sim bench runs at reltol=1e-4 (the
+   default 1e-3 of a 1 V level is already twice the 0.5 mV held-error limit),
+   and the mc and inl benches at a 20 ns maximum step (at 50 ns one of 30 mc
+   samples still held a full-scale pulse at its arming edge). The sim and mc
+   measurements now fail where HELD rises with no rising edge of DISC in the
+   5 us before it, so a flipped latch stops the run instead of giving a figure.
+
+Full scale starved at 1.62 V
+   The one-way diode MDI was 1 um by 2 um. At 1 uA its gate needed 0.12 V of
+   overdrive on top of a body-raised threshold, so MID reached 1.57 V while VH was
+   still 80 mV below the shaper on the full-scale rise, and MCH ran out of
+   headroom under a 1.62 V supply: the held full scale was 21 mV low at ff_hot
+   and 1.62 V. The diode is now 8 um by 0.5 um in two fingers, near weak
+   inversion at 2 uA, for 1.9 mV. At 16 um its gate's overlap kicked VH down by
+   about 1 mV when the gate is tied low in hold, so 8 um was kept.
+
+Charge source short of 2 uA
+   The loops bench's armed fixture draws 2 uA from VH. The X diode takes at
+   most the PMOS input pair's tail current (0.95 uA at tt, 0.68 uA at ss_cold),
+   so the 1:2 charge mirror gave 1.9 uA and the fixture found no operating
+   point. A 1:3 mirror reached 2.0 uA at ss_cold but left the hold loop 44 deg
+   at ff_hot. The tail is now 2 uA with the 1:2 mirror, and a 0.5 pF MIM on PEAK
+   takes the hold loop from 41 deg to 49 deg at ff_hot (loops bench).
+
+Held error at 600 e-
+   The row asks for the held 600 e- peak within 0.5 mV of the shaper's. The
+   attempts so far, each in the sim bench at tt, ss_cold and ff_hot:
+
+   =============================================  =======  =======  =======
+   Circuit                                        tt       ss_cold  ff_hot
+   =============================================  =======  =======  =======
+   First cut, diode 1/2 um                        -0.80    -0.37    +1.52
+   Diode 16/0.5 um, 1:2 mirror, 1 uA tail         -0.02    -1.24    +0.79
+   Diode 8/0.5 um, 2 uA tail, 0.5 pF on PEAK      +0.21    -0.60    +0.83
+   =============================================  =======  =======  =======
+
+   Figures are held minus shaper peak in mV. The spread between ss_cold and
+   ff_hot stays near 1.4 mV, so a shift of the diode's gate kick alone can't
+   bring both inside the window. Turning the class-A balance off while armed
+   was also simulated at the three corners: the stop detector, which compares
+   the X current with a copy of the balance sink, then stopped 4 mV early at
+   600 e-, so the balance stays.
 
 Spike on IN at reset
    The input and feedback switches overlapped and put 190 mV on IN. SAMPLE and
@@ -404,8 +467,8 @@ Detector pulses carried 0.9 of their charge
    The detector model's current pulse was Q/20 ns high but 18 ns wide at half height
    (2 ns edges, 16 ns flat), so each "27,000 e-" delivered 24,300 e-, and every
    injection read back about 10% high. The readback bench's pulses are now 18 ns flat
-   between 2 ns edges, 20 ns of area. The sim, inl, mc and enc benches still use the
-   short pulse.
+   between 2 ns edges, 20 ns of area, and the sim, inl, mc, enc and psrr benches
+   divide each charge by the 18 ns area of their own trapezoid.
 
 Block benches without the kit's settings
    Run without set ngbehavior=hsa, the injector's block bench read every charge about

@@ -109,6 +109,19 @@ def rising_edges(time, value, level, start, stop):
     return int(np.count_nonzero(~above[:-1] & above[1:]))
 
 
+def check_arming(time, disc, held, level, latest=5e-6):
+    """Fail where HELD rises with no rising edge of DISC in the latest few microseconds before it.
+
+    The stretcher arms only on DISC's rising edge, so a hold without one is a latch that the
+    simulator flipped, and the held figures after it mean nothing."""
+    disc_rising, _ = edges(time, disc, level)
+    held_rising, _ = edges(time, held, level)
+    for moment in held_rising:
+        if not any(moment - latest <= edge <= moment for edge in disc_rising):
+            raise MeasureError(f"HELD rose at {moment * 1e6:.3f} us with no rising edge of DISC in the "
+                               f"{latest * 1e6:g} us before it")
+
+
 # Noise
 
 def enc_electrons(frequency, density, gain):
@@ -171,6 +184,7 @@ def sim_figures(folder):
     disc, held, vbl = column(data, "v(disc)"), column(data, "v(held)"), column(data, "v(vbl)")
     vdd = float(os.environ.get("SIGNOFF_VDD", "0") or 0) or max(disc.max(), held.max())
     half = vdd / 2
+    check_arming(time, disc, held, half)
 
     base = mean_between(time, shaper, 15e-6, 19.9e-6)
     base_fs = mean_between(time, shaper, 38e-6, 39.9e-6)
@@ -422,6 +436,7 @@ def mc_figures(folder):
     time = column(data, "time")
     shaper, peak_out, disc = column(data, "v(xdut.shaper)"), column(data, "v(peak)"), column(data, "v(disc)")
     half = float(os.environ.get("SIGNOFF_VDD", "0") or 0) / 2 or disc.max() / 2
+    check_arming(time, disc, column(data, "v(held)"), half)
     held_half, held_full = held_heights(time, shaper, peak_out, (70e-6, 86e-6))
     first_stage = column(data, "v(xdut.xshaper.v1)")
     _, first_stage_peak = peak(time, first_stage, 86e-6, 94e-6)

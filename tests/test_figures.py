@@ -559,3 +559,27 @@ def test_psrr_figures_of_a_synthetic_run(tmp_path):
     (tmp_path / "psrr_vddpa.dat").unlink()
     with pytest.raises(MeasureError):
         figures.psrr_figures(tmp_path)
+
+
+def arming_signals(disc_rise, held_rise):
+    time = np.arange(0, 20e-6, 10e-9)
+    disc = np.where((time > disc_rise) & (time < disc_rise + 3e-6), 1.8, 0.0)
+    held = np.where(time > held_rise, 1.8, 0.0)
+    return time, disc, held
+
+
+def test_check_arming_accepts_a_hold_after_the_discriminator_fires():
+    time, disc, held = arming_signals(4e-6, 6e-6)
+    figures.check_arming(time, disc, held, 0.9)
+
+
+def test_check_arming_refuses_a_hold_just_before_the_discriminator_fires():
+    time, disc, held = arming_signals(6e-6, 5.99e-6)
+    with pytest.raises(MeasureError, match="no rising edge of DISC"):
+        figures.check_arming(time, disc, held, 0.9)
+
+
+def test_check_arming_refuses_a_hold_long_after_the_last_edge():
+    time, disc, held = arming_signals(2e-6, 12e-6)
+    with pytest.raises(MeasureError, match="HELD rose at 12.000 us"):
+        figures.check_arming(time, disc, held, 0.9)
