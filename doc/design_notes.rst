@@ -146,6 +146,17 @@ Inverting stage margin
    and 35 deg once its gain was lowered, because the feedback factor rose. With
    0.8 pF it has 62 deg at tt and 56 deg at ff_hot (loops bench).
 
+Pole-zero copies and linearity
+   The 300 pole-zero copies of the discharge MOS were 10 um long like the
+   original. In the mismatch runs at 1.62 V the held full scale then came out
+   up to 2.3% above twice the half scale at tt and ss_cold, and the inverting
+   stage's output already showed it (2.27% in tt sample 7, 0.44% in sample 10),
+   while the preamplifier stayed within 0.6%. The expansion grew with the
+   copies' gate area: 0.85% at nominal with 10 um, 2.0% with 20 um, 1.3% with
+   1.43 times the width, -0.23% with 5 um, and -1.5% with the copies turned off,
+   so the copies are now 5 um long. Over ten samples a corner the worst is then
+   0.76% at tt and 0.52% at ss_cold (mc bench).
+
 REF buffer margin
    With 2 uA in its output device and a 1.8 pF Miller capacitor the REF buffer had
    31 deg at ff_hot. It now has 3 uA and 5 pF, for 55 to 69 deg over the three

@@ -31,12 +31,13 @@ T {10.3 pF = 300 Cf: Rd noise} 300 180 0 0 0.2 0.2 {}
 T {goes as 1/sqrt(300 G1)} 300 200 0 0 0.2 0.2 {}
 N 390 120 780 120 {lab=FB0}
 C {devices/lab_wire.sym} 720 120 0 0 {name=w2 lab=FB0}
-C {sky130_fd_pr/nfet_01v8.sym} 260 20 3 0 {name=MPZ W=0.6 L=10 nf=1 mult=300 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 260 20 3 0 {name=MPZ W=0.6 L=5 nf=1 mult=300 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pole-zero: 300 copies of the discharge MOS,} 150 -90 0 0 0.2 0.2 {}
-T {same gate; FB0 sits on IN, so VDS matches} 150 -70 0 0 0.2 0.2 {}
+T {pole-zero: 300 copies of the discharge MOS at half its length,} 150 -90 0 0 0.2 0.2 {}
+T {same gate; FB0 sits on IN, so VDS matches. At 10 um the copies'} 150 -70 0 0 0.2 0.2 {}
+T {gate area made full scale 0.9 to 2.3% more than twice half scale} 150 -50 0 0 0.2 0.2 {}
 N 230 0 80 0 {lab=CSA}
 N 80 0 80 120 {lab=CSA}
 N 290 0 430 0 {lab=FB0}
