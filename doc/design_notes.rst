@@ -146,6 +146,20 @@ Inverting stage margin
    and 35 deg once its gain was lowered, because the feedback factor rose. With
    0.8 pF it has 62 deg at tt and 56 deg at ff_hot (loops bench).
 
+Preamplifier loaded by the CR stage
+   Cd was 10.3 pF, and below the 0.39 MHz corner of Rcd and Cd the preamplifier
+   drove it as a load, eleven times its own 1 pF output capacitor. Its loop gain
+   was then only 7 at 100 kHz and 2 to 3 from 0.3 to 1 MHz (loops bench, tt), and
+   a step settled with a 1 us tail that held 20% of the signal, so the shaped
+   pulse lost about 11% of its height and the preamplifier's own transient added
+   up to 2% of expansion or compression between samples. Cd, Cx, Cf1 and the
+   pole-zero copies are now a quarter of their old values and Rd and Rcd four
+   times theirs, which keeps every ratio and time constant. The step now reaches
+   94% of its height in 0.1 us. The shaper's gain rose by 12%, so the inverting
+   stage's input resistor is now 182 kOhm (gain 1.44). ENC rose from 23.0 to
+   25.5 e- at tt (enc bench), mostly in the first shaper stage, whose input
+   capacitance now counts for more.
+
 Pole-zero copies and linearity
    The 300 pole-zero copies of the discharge MOS were 10 um long like the
    original. In the mismatch runs at 1.62 V the held full scale then came out
@@ -154,8 +168,11 @@ Pole-zero copies and linearity
    while the preamplifier stayed within 0.6%. The expansion grew with the
    copies' gate area: 0.85% at nominal with 10 um, 2.0% with 20 um, 1.3% with
    1.43 times the width, -0.23% with 5 um, and -1.5% with the copies turned off,
-   so the copies are now 5 um long. Over ten samples a corner the worst is then
-   0.76% at tt and 0.52% at ss_cold (mc bench).
+   so the copies are now 5 um long. Over ten samples a corner the worst was then
+   0.76% at tt and 0.52% at ss_cold, but 2.10% at ff_hot, where the sample with
+   the highest gain compressed in every stage from the preamplifier on (mc bench).
+   With Cd reduced as described above, the worst samples are 0.85% at tt, 0.63% at
+   ss_cold and 1.79% at ff_hot.
 
 REF buffer margin
    With 2 uA in its output device and a 1.8 pF Miller capacitor the REF buffer had

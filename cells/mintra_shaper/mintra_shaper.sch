@@ -6,7 +6,7 @@ S {}
 E {}
 T {Shaper: active CR-RC stage, inverter, Sallen-Key low-pass and baseline holder} -400 -640 0 0 0.5 0.5 {}
 T {CR stage and A1: Cd into the virtual ground FB0, pole-zero MOS across Cd, Rd || Cf1 around A1} 0 -540 0 0 0.3 0.3 {}
-T {Inverter A3: V1 = 2 REFI - V0 (gain 1.62), the holder's current into FBI sets the rest} 1480 -540 0 0 0.3 0.3 {}
+T {Inverter A3: V1 = 2 REFI - V0 (gain 1.44), the holder's current into FBI sets the rest} 1480 -540 0 0 0.3 0.3 {}
 T {Sallen-Key, gain 2, two poles} 2420 -540 0 0 0.3 0.3 {}
 T {Baseline holder: slow OTA on OUT, integrator, degenerated current into FBI} 3500 -540 0 0 0.3 0.3 {}
 T {Bias: unit diode, filtered PMOS gate line} 0 680 0 0 0.3 0.3 {}
@@ -21,21 +21,21 @@ C {devices/ipin.sym} -400 -120 0 0 {name=p6 lab=VBL}
 C {devices/opin.sym} -400 -90 0 0 {name=p7 lab=OUT}
 C {devices/lab_pin.sym} 40 120 0 0 {name=l1 lab=CSA}
 N 40 120 150 120 {lab=CSA}
-C {sky130_fd_pr/res_high_po.sym} 180 120 1 0 {name=RCD W=0.35 L=43.74 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 180 120 1 0 {name=RCD W=0.35 L=174.96 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 180 100 0 1 {name=l2 lab=VSS}
-T {41k: Rcd Cd = 0.42 us, the low-pass pole} 110 150 0 0 0.2 0.2 {}
+T {162k: Rcd Cd = 0.42 us, the low-pass pole} 110 150 0 0 0.2 0.2 {}
 N 210 120 330 120 {lab=CSAR}
 C {devices/lab_wire.sym} 270 120 0 0 {name=w1 lab=CSAR}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 120 1 0 {name=CD model=cap_mim_m3_1 W=71.61 L=71.61 MF=1 spiceprefix=X}
-T {10.3 pF = 300 Cf: Rd noise} 300 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 120 1 0 {name=CD model=cap_mim_m3_1 W=35.73 L=35.73 MF=1 spiceprefix=X}
+T {2.6 pF = 75 Cf: the preamplifier settles in 0.1 us (10 pF left it a 1 us tail)} 300 180 0 0 0.2 0.2 {}
 T {goes as 1/sqrt(300 G1)} 300 200 0 0 0.2 0.2 {}
 N 390 120 780 120 {lab=FB0}
 C {devices/lab_wire.sym} 720 120 0 0 {name=w2 lab=FB0}
-C {sky130_fd_pr/nfet_01v8.sym} 260 20 3 0 {name=MPZ W=0.6 L=5 nf=1 mult=300 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 260 20 3 0 {name=MPZ W=0.6 L=5 nf=1 mult=75 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pole-zero: 300 copies of the discharge MOS at half its length,} 150 -90 0 0 0.2 0.2 {}
+T {pole-zero: 75 copies of the discharge MOS at half its length,} 150 -90 0 0 0.2 0.2 {}
 T {same gate; FB0 sits on IN, so VDS matches. At 10 um the copies'} 150 -70 0 0 0.2 0.2 {}
 T {gate area made full scale 0.9 to 2.3% more than twice half scale} 150 -50 0 0 0.2 0.2 {}
 N 230 0 80 0 {lab=CSA}
@@ -44,8 +44,8 @@ N 290 0 430 0 {lab=FB0}
 N 430 0 430 120 {lab=FB0}
 C {devices/lab_pin.sym} 260 40 0 1 {name=l3 lab=VGF}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 190 0 0 {name=CX model=cap_mim_m3_1 W=44.57 L=44.57 MF=1 spiceprefix=X}
-T {4 pF: A1 sees a noise gain near 9} 520 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 190 0 0 {name=CX model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+T {1 pF: A1 sees a noise gain near 9} 520 250 0 0 0.2 0.2 {}
 T {above the band, so it stays stable} 520 270 0 0 0.2 0.2 {}
 N 600 120 600 160 {lab=FB0}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l5 lab=VSS}
@@ -54,13 +54,13 @@ T {wire load} 700 210 0 0 0.2 0.2 {}
 N 680 120 680 160 {lab=FB0}
 C {devices/lab_pin.sym} 680 220 0 0 {name=l6 lab=VSS}
 N 500 120 500 -300 {lab=FB0}
-C {sky130_fd_pr/res_high_po.sym} 970 -150 3 0 {name=RD W=0.35 L=379.3 model=res_high_po spiceprefix=X mult=1}
-T {Rd 347k: Rd Cf1 = 0.42 us, the CR} 860 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 970 -150 3 0 {name=RD W=0.35 L=1517.2 model=res_high_po spiceprefix=X mult=1}
+T {Rd 1.4M: Rd Cf1 = 0.42 us, the CR} 860 -110 0 0 0.2 0.2 {}
 N 500 -150 940 -150 {lab=FB0}
 N 1000 -150 1440 -150 {lab=V0}
 C {devices/lab_pin.sym} 970 -130 0 1 {name=l7 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 970 -300 3 0 {name=CF1 model=cap_mim_m3_1 W=24.46 L=24.46 MF=1 spiceprefix=X}
-T {Cf1 1.2 pF = Cd / 8.5: CR gain 8.5} 860 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 970 -300 3 0 {name=CF1 model=cap_mim_m3_1 W=12.16 L=12.16 MF=1 spiceprefix=X}
+T {Cf1 0.3 pF = Cd / 8.5: CR gain 8.5} 860 -350 0 0 0.2 0.2 {}
 N 500 -300 940 -300 {lab=FB0}
 N 1000 -300 1440 -300 {lab=V0}
 N 1440 -300 1440 120 {lab=V0}
@@ -145,14 +145,14 @@ T {Miller 1 pF} 1160 155 0 0 0.2 0.2 {}
 N 1260 150 1260 190 {lab=D1B}
 N 1260 90 1340 90 {lab=V0}
 N 1440 120 1500 120 {lab=V0}
-C {sky130_fd_pr/res_high_po.sym} 1530 120 1 0 {name=RI W=0.35 L=177.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1530 120 1 0 {name=RI W=0.35 L=198.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1530 100 0 1 {name=l20 lab=VSS}
-T {Ri 162k: shaper gain 24 uV/e at tt} 1500 150 0 0 0.2 0.2 {}
+T {Ri 182k: shaper gain 24 uV/e at tt} 1500 150 0 0 0.2 0.2 {}
 N 1560 120 1680 120 {lab=FBI}
 N 1620 120 1620 -150 {lab=FBI}
 C {devices/lab_pin.sym} 1620 -150 0 0 {name=l21 lab=FBI}
 C {sky130_fd_pr/res_high_po.sym} 1950 -150 3 0 {name=RFI W=0.35 L=287.02 model=res_high_po spiceprefix=X mult=1}
-T {Rfi 262k = 1.62 Ri} 1870 -110 0 0 0.2 0.2 {}
+T {Rfi 262k = 1.44 Ri} 1870 -110 0 0 0.2 0.2 {}
 N 1620 -150 1920 -150 {lab=FBI}
 N 1980 -150 2340 -150 {lab=V1}
 C {devices/lab_pin.sym} 1950 -130 0 1 {name=l22 lab=VSS}
