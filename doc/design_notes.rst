@@ -296,6 +296,23 @@ Held error at 600 e-
    the X current with a copy of the balance sink, then stopped 4 mV early at
    600 e-, so the balance stays.
 
+   Probing VH, MID and PEAK around the 600 e- peak (sim bench with a 10 ns
+   step) splits the error into three parts. VH runs ahead of the shaper near
+   the peak (+0.84 mV at ff_hot, +0.45 at tt, +0.04 at ss_cold), the diode's
+   gate kicks VH down by 0.6 to 0.73 mV when it is tied low in hold, and PEAK
+   sits above VH in hold (+0.72, +0.42 and -0.04 mV). The first and last parts
+   have the same sign, so the amplifier's systematic offset does not cancel
+   between the phases as its random offset does. It follows VDD: in track the
+   output side sits at the X diode's level (VDD - 0.9 V) and the mirror side at
+   the NMOS mirror's gate (0.62 V at tt), and the track error is 0.21 mV at
+   1.62 V against 0.37 mV at 1.8 V (tt). A fourth attempt doubled the cascodes'
+   length for gain: -0.57, +0.01 and +0.48 mV, but the armed and hold loops fell
+   to 41 and 42 deg at ff_hot, and source degeneration that restored them also
+   restored the error. Tying the diode's gate to PEAK instead of VSS in hold
+   shrinks the kick and moves every corner up by about 0.3 mV, which alone
+   does not narrow the spread. What remains is to bring the two sides of the
+   folded cascode to the same level, which changes the core's topology.
+
 Spike on IN at reset
    The input and feedback switches overlapped and put 190 mV on IN. SAMPLE and
    FOLLOW break before they make through the delay cell on HOLD.
