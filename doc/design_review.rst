@@ -184,10 +184,10 @@ bench by bench (C1 to C8), and the plan revised for it was read once more (P1 to
      - ENC left 11% margin at ss_cold, with the first shaper stage the largest share
        and the input device only the sixth.
      - serious
-     - The shaper is rebuilt around an active CR stage with a larger Cd and a
-       low-noise first stage, the preamplifier's gate lines are filtered, the ramp
-       node rests on a weak hold, and the bias reference feeding the injector is
-       filtered.
+     - The shaper is rebuilt around an active CR stage (Cd of 75 Cf, small enough
+       that the preamplifier settles in 0.1 us) with a low-noise first stage, the
+       preamplifier's gate lines are filtered, the ramp node rests on a weak hold,
+       and the bias reference feeding the injector is filtered.
      - enc bench at every corner, printing each share; the crossings table
    * - C6
      - The loops bench found the stretcher's latches armed and in hold at its
