@@ -6,9 +6,9 @@ S {}
 E {}
 T {MINTRA peak stretcher control} -200 -440 0 0 0.8 0.8 {}
 T {READY is set while DISC is low outside reset, and ARMED takes the next rising edge of DISC, so a reset that ends on a pulse's tail
-cannot re-arm. SEEN records that the core charged while armed, and HOLD is set when STOP then rises. Each latch net carries a 34 fF MIM
-unit so that a time step cannot flip it: ngspice otherwise took steps across DISC's and STOP's edges in which the few-fF latch nodes of
-the cells settled on the wrong side. FOLLOW, SAMPLE and CHARGE break before they make through the delay cell on HOLD.} -200 -370 0 0 0.3 0.3 {}
+cannot re-arm. SEEN records that the core charged while armed, and HOLD is set when STOP then rises. Each latch net carries a 0.3 pF MIM
+unit so that a time step cannot flip it: ngspice otherwise took steps across DISC's and STOP's edges in which the latch nodes of
+the cells settled on the wrong side (34 fF was not enough). FOLLOW, SAMPLE and CHARGE break before they make through the delay cell on HOLD.} -200 -370 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -200 40 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 330 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 160 0 0 {name=p3 lab=DISC}
