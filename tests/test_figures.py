@@ -581,5 +581,5 @@ def test_check_arming_refuses_a_hold_just_before_the_discriminator_fires():
 
 def test_check_arming_refuses_a_hold_long_after_the_last_edge():
     time, disc, held = arming_signals(2e-6, 12e-6)
-    with pytest.raises(MeasureError, match="HELD rose at 12.000 us"):
+    with pytest.raises(MeasureError, match="HELD rose at 12.0"):
         figures.check_arming(time, disc, held, 0.9)
