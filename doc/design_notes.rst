@@ -274,8 +274,10 @@ Charge source short of 2 uA
    most the PMOS input pair's tail current (0.95 uA at tt, 0.68 uA at ss_cold),
    so the 1:2 charge mirror gave 1.9 uA and the fixture found no operating
    point. A 1:3 mirror reached 2.0 uA at ss_cold but left the hold loop 44 deg
-   at ff_hot. The tail is now 2 uA with the 1:2 mirror, and a 0.5 pF MIM on PEAK
-   takes the hold loop from 41 deg to 49 deg at ff_hot (loops bench).
+   at ff_hot. The tail is now 2 uA with the 1:2 mirror, and a MIM on PEAK takes
+   the hold loop from 41 deg to 49 deg at ff_hot (loops bench). With 0.5 pF the
+   hold loop still had 40 deg at ss, 85 C and 1.62 V with high R and C (crossings
+   table), so the MIM is 1 pF, for 47 deg or more at every corner and crossing.
 
 Held error at 600 e-
    The row asks for the held 600 e- peak within 0.5 mV of the shaper's. The
