@@ -31,7 +31,9 @@ def rows(*paths):
         if not path.exists():
             raise run_bench.BenchError(f"missing {path}")
         for spec in tomllib.loads(path.read_text()).get("spec", []):
-            if spec.get("stretch") or spec.get("samples") or spec.get("at", {}).keys() - {"vdd", "temp"}:
+            # A row held to named corners (the peaking time at typical) says nothing at a crossing
+            if spec.get("stretch") or spec.get("samples") or spec.get("corners") \
+                    or spec.get("at", {}).keys() - {"vdd", "temp"}:
                 continue
             found.setdefault(spec["figure"], []).append((spec["name"], spec.get("min"), spec.get("max")))
     return found

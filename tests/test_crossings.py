@@ -18,7 +18,8 @@ def test_rows_skip_stretch_and_sampled_rows(tmp_path):
     path.write_text('[[spec]]\nname = "enc"\nfigure = "enc.enc_e"\nmax = 60\n'
                     '[[spec]]\nname = "enc_stretch"\nfigure = "enc.enc_e"\nmax = 35\nstretch = true\n'
                     '[[spec]]\nname = "fires"\nfigure = "mc.hits_600"\nmin = 1\nsamples = 10\n'
-                    '[[spec]]\nname = "apart"\nfigure = "sim.hits_600"\nmin = 1\nat = {vddpa_offset = 0.05}\n')
+                    '[[spec]]\nname = "apart"\nfigure = "sim.hits_600"\nmin = 1\nat = {vddpa_offset = 0.05}\n'
+                    '[[spec]]\nname = "typical"\nfigure = "sim.peaking_us"\nmin = 1.8\ncorners = ["tt"]\n')
     assert crossings.rows(path) == {"enc.enc_e": [("enc", None, 60)]}
     with pytest.raises(run_bench.BenchError, match="missing"):
         crossings.rows(tmp_path / "absent.toml")
