@@ -118,10 +118,10 @@ LOOPS = (
     Loop("shaper_inverting", "mintra_shaper", "FBI", ("XM3A.g",), "shaper"),
     Loop("shaper_sallen_key", "mintra_shaper", "OUT", ("XRF2", "XCS1"), "shaper"),
     Loop("shaper_holder", "mintra_shaper", "VINT", ("XMHS.g",), "shaper"),
-    Loop("stretcher_track", "mintra_stretcher", "VH", ("XMNH.g", "XMPH.g"), "stretcher_track"),
-    Loop("stretcher_armed_600", "mintra_stretcher", "VH", ("XMNH.g", "XMPH.g"), "stretcher_armed_600"),
-    Loop("stretcher_armed_full", "mintra_stretcher", "VH", ("XMNH.g", "XMPH.g"), "stretcher_armed_full"),
-    Loop("stretcher_hold", "mintra_stretcher", "INP", ("XMNI.g", "XMPI.g"), "stretcher_hold"),
+    Loop("stretcher_track", "mintra_stretcher", "VH", ("*.g",), "stretcher_track"),
+    Loop("stretcher_armed_600", "mintra_stretcher", "VH", ("*.g",), "stretcher_armed_600"),
+    Loop("stretcher_armed_full", "mintra_stretcher", "VH", ("*.g",), "stretcher_armed_full"),
+    Loop("stretcher_hold", "mintra_stretcher", "INP", ("*.g",), "stretcher_hold"),
     Loop("testbuf", "mintra_testbuf", "TOUT", ("XMIN1.g", "XMIP1.g"), "testbuf", levels=(("TENB", 0),)),
     Loop("inject_reference", "mintra_inject", "X", ("XMA2.g",), "inject"),
 )
@@ -194,6 +194,12 @@ def device_nodes(words):
     raise LoopError(f"cannot read the nodes of {words[0]}")
 
 
+def is_mos(words):
+    """True for a MOS element or a subcircuit call of a kit transistor."""
+    kind = words[0][0].lower()
+    return kind == "m" or (kind == "x" and "fet" in words[model_index(words)].lower())
+
+
 def pin_index(words, pin):
     """Position among the device's nodes of a pin named d g s b or by number."""
     if pin.isdigit():
@@ -219,9 +225,18 @@ def break_loop(lines, loop):
     if far in nets:
         raise LoopError(f"loop {loop.name}: {loop.cell} already has a net {far}")
 
-    # Move the named terminals
+    # Move the named terminals; *.g names every transistor gate on the net, so that an
+    # extracted netlist, with its own device names and split fingers, breaks the same way
     for terminal in loop.moved:
         device, _, pin = terminal.partition(".")
+        if device == "*":
+            gates = [words for words in body if not words[0].startswith(".") and is_mos(words)
+                     and words[device_nodes(words)[pin_index(words, pin)]].lower() == net]
+            if not gates:
+                raise LoopError(f"loop {loop.name}: no transistor of {loop.cell} has its {pin} on {loop.net}")
+            for words in gates:
+                words[device_nodes(words)[pin_index(words, pin)]] = far
+            continue
         matches = [words for words in body if words[0].lower() == device.lower()]
         if len(matches) != 1:
             raise LoopError(f"loop {loop.name}: {loop.cell} has no device {device}")

@@ -191,6 +191,22 @@ def test_diode_connected_device_needs_its_pin():
     assert "XM2 OUT loop_amp VDD VDD" in "\n".join(lines)
 
 
+def test_every_gate_on_the_net_moves_and_nothing_else():
+    extracted = loops.subcircuits(""".subckt amp VDD VSS IN OUT
+X0 out in VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+X1 VSS in out VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+X2 out out VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1
+X3 out VSS in VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+""")["amp"]
+    text = "\n".join(loops.break_loop(extracted, Loop("amp", "amp", "IN", ("*.g",), "normal")))
+    assert "X0 out loop_amp VSS VSS" in text
+    assert "X1 VSS loop_amp out VSS" in text
+    assert "X3 out VSS in VSS" in text
+    with pytest.raises(LoopError, match="no transistor of amp has its g on VDD"):
+        loops.break_loop(extracted + [], Loop("amp", "amp", "VDD", ("*.g",), "normal"))
+
+
 @pytest.mark.parametrize("loop, message", [
     (Loop("amp", "amp", "FB", ("XM1.g",), "normal"), "no net FB"),
     (Loop("amp", "amp", "IN", ("XM9.g",), "normal"), "no device XM9"),
