@@ -581,28 +581,6 @@ C {devices/lab_pin.sym} 340 520 0 1 {name=l150 lab=VSS}
 C {devices/lab_pin.sym} 340 550 0 1 {name=l151 lab=VSS}
 T {VCN: narrow 12 um lvt diode at 0.12 uA,
 fold nodes near 0.15 V} 380 480 0 0 0.2 0.2 {}
-T {Estimated wire loads} 700 220 0 0 0.4 0.4 {}
-C {devices/capa.sym} 720 320 0 0 {name=CW1 m=1 value=5f}
-C {devices/lab_pin.sym} 720 290 0 0 {name=l152 lab=VH}
-C {devices/lab_pin.sym} 720 350 0 0 {name=l153 lab=VSS}
-C {devices/capa.sym} 820 320 0 0 {name=CW2 m=1 value=2f}
-C {devices/lab_pin.sym} 820 290 0 0 {name=l154 lab=X}
-C {devices/lab_pin.sym} 820 350 0 0 {name=l155 lab=VSS}
-C {devices/capa.sym} 920 320 0 0 {name=CW3 m=1 value=1f}
-C {devices/lab_pin.sym} 920 290 0 0 {name=l156 lab=OR}
-C {devices/lab_pin.sym} 920 350 0 0 {name=l157 lab=VSS}
-C {devices/capa.sym} 1020 320 0 0 {name=CW4 m=1 value=1f}
-C {devices/lab_pin.sym} 1020 290 0 0 {name=l158 lab=OL}
-C {devices/lab_pin.sym} 1020 350 0 0 {name=l159 lab=VSS}
-C {devices/capa.sym} 1120 320 0 0 {name=CW5 m=1 value=3f}
-C {devices/lab_pin.sym} 1120 290 0 0 {name=l160 lab=INP}
-C {devices/lab_pin.sym} 1120 350 0 0 {name=l161 lab=VSS}
-C {devices/capa.sym} 1220 320 0 0 {name=CW6 m=1 value=2f}
-C {devices/lab_pin.sym} 1220 290 0 0 {name=l162 lab=MID}
-C {devices/lab_pin.sym} 1220 350 0 0 {name=l163 lab=VSS}
-C {devices/capa.sym} 1320 320 0 0 {name=CW7 m=1 value=5f}
-C {devices/lab_pin.sym} 1320 290 0 0 {name=l164 lab=PEAK}
-C {devices/lab_pin.sym} 1320 350 0 0 {name=l165 lab=VSS}
 C {devices/lab_pin.sym} 600 -540 0 0 {name=l166 lab=FTL}
 C {devices/lab_pin.sym} 600 -390 0 0 {name=l167 lab=OL}
 C {devices/lab_pin.sym} 600 -240 0 0 {name=l168 lab=FBL}
