@@ -268,7 +268,7 @@ set taken {}
 foreach nb [lsort -index 1 -integer -decreasing [lsort -index 0 $order]] {
     set n [lindex $nb 0]
     lassign [span $n] a b
-    set lo [expr {$b >= $firstamp ? $capX2 + 0.8 : 0.8}]
+    set lo [expr {$b >= $firstamp ? $capX2 + 1.5 : 0.8}]
     set hi [expr {$XR - 0.8}]
     set xs [lsort -real $netx($n)]
     set want [expr {$n eq "VH" ? $lo : [lindex $xs [expr {[llength $xs] / 2}]]}]
@@ -381,7 +381,7 @@ proc ring {kind x1 y1 x2 y2} {
         rect mcon [expr {$a - 0.085 + $ix}] [expr {$b - 0.085 + $iy}] [expr {$c + 0.085 - $ix}] [expr {$d + 0.085 - $iy}]
         rect m1   [expr {$a - 0.25 - $ex}] [expr {$b - 0.25 - $ey}] [expr {$c + 0.25 + $ex}] [expr {$d + 0.25 + $ey}]
     }
-    if {$kind eq "P"} { rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}] }
+    if {$kind eq "P"} { rect nwell [expr {$x1 - 0.65}] [expr {$y1 - 0.65}] [expr {$x2 + 0.65}] [expr {$y2 + 0.65}] }
 }
 foreach {region kind rows} $floorplan {
     lassign $rings($region) rl rr
