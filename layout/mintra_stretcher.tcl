@@ -182,7 +182,7 @@ proc plan_row {spec x0} {
         set n [expr {[info exists dev($f)] && $named($f) == 1 ? [lindex $dev($f) 3] : 1}]
         for {set k 0} {$k < $n} {incr k} { lappend seg $f }
     }
-    set x $x0; set prev ""; set top 0; set inst {}; set sd {}; set gp {}
+    set x $x0; set prev ""; set top 0; set bot 0; set inst {}; set sd {}; set gp {}
     foreach seg $segs {
         set pairs {}; set gates {}
         lassign [finger [lindex $seg 0]] model w l
@@ -201,17 +201,18 @@ proc plan_row {spec x0} {
         lappend inst [list $c $ox $oy]
         set x [expr {$ox + [lindex $bb 2]}]
         set top [expr {max($top, $oy + [lindex $bb 3])}]
+        set bot [expr {min($bot, $oy + [lindex $bb 1])}]
         set nf [llength $seg]
         set dx [expr {([lindex $dc 2] - [lindex $dc 0] - 0.17) / $nf}]
         set x1 [expr {$ox + [lindex $dc 0] + 0.085}]
         set ys [expr {$oy + ([lindex $dc 1] + [lindex $dc 3]) / 2}]
         set yg [expr {$oy + ([lindex $pc 1] + [lindex $pc 3]) / 2}]
         for {set k 0} {$k <= $nf} {incr k} {
-            lappend sd [list [lindex $stripes $k] [expr {$x1 + $k * $dx}] $ys]
+            lappend sd [list [lindex $stripes $k] [expr {$x1 + $k * $dx}] $ys [expr {$oy + [lindex $dc 3] + 0.06}]]
             if {$k < $nf} { lappend gp [list [lindex $gates $k] [expr {$x1 + ($k + 0.5) * $dx}] $yg] }
         }
     }
-    return [dict create inst $inst sd $sd g $gp top $top x1 $x]
+    return [dict create inst $inst sd $sd g $gp top $top bot $bot x1 $x]
 }
 
 # ---- The hold capacitor's place: 2 x 2 MIM units, rotated so that their bottom-plate straps face out -
@@ -239,6 +240,8 @@ set rings(ampn) [list $ampx0 $XR]
 set rings(ampp) [list $ampx0 $XR]
 
 # ---- Channels: net -> pins, for the source/drain channel (2k) and the gate channel (2k+1) of row k ---
+# A source/drain track may run over the devices up to its lowest stripe's top, a gate track down to
+# just above its highest gate pad: the stubs only go down from stripes and up from gate pads.
 set nch [expr {2 * [llength $plans]}]
 set firstamp -1
 set k 0
@@ -246,10 +249,14 @@ foreach p $plans {
     if {$firstamp < 0 && [dict get $p region] ne "low"} { set firstamp [expr {2 * $k}] }
     foreach {what ch} [list sd [expr {2*$k}] g [expr {2*$k+1}]] {
         foreach q [dict get $p $what] {
-            lassign $q n x
+            lassign $q n x yr yt
             dict lappend chan($ch) $n $x
             lappend netch($n) $ch
             lappend netx($n) $x
+            if {$what eq "sd"} { set l [expr {$yt - 0.2}] } else { set l [expr {$yr + 0.3}] }
+            if {![info exists lim($ch,$n)]} { set lim($ch,$n) $l
+            } elseif {$what eq "sd"} { set lim($ch,$n) [expr {min($lim($ch,$n), $l)}]
+            } else { set lim($ch,$n) [expr {max($lim($ch,$n), $l)}] }
         }
         set chreg($ch) [dict get $p region]
     }
@@ -284,7 +291,8 @@ foreach nb [lsort -index 1 -integer -decreasing [lsort -index 0 $order]] {
     lappend taken [list $best $a $b]
 }
 
-# ---- Tracks: each net's span in a channel, packed left to right onto metal2 tracks ------------------
+# ---- Tracks: each net's span in a channel, packed left to right onto metal2 tracks, and the tracks
+# ordered by how far they may reach into the row (source/drain: up; gate: down) ----------------------
 for {set ch 0} {$ch < $nch} {incr ch} {
     set iv {}
     if {[info exists chan($ch)]} {
@@ -297,18 +305,26 @@ for {set ch 0} {$ch < $nch} {incr ch} {
             lappend iv [list $n [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
         }
     }
-    set ends {}
+    set ends {}; set tl {}
     foreach v [lsort -real -index 1 $iv] {
         lassign $v n a b
         set t 0
         while {$t < [llength $ends] && [lindex $ends $t] + 0.3 > $a} { incr t }
-        if {$t == [llength $ends]} { lappend ends $b } else { lset ends $t $b }
+        if {$t == [llength $ends]} { lappend ends $b; lappend tl $lim($ch,$n)
+        } else { lset ends $t $b
+            lset tl $t [expr {$ch % 2 ? max([lindex $tl $t], $lim($ch,$n)) : min([lindex $tl $t], $lim($ch,$n))}] }
         set track($ch,$n) [list $t $a $b]
     }
+    # new order: source/drain tracks with the least reach lowest, gate tracks with the lowest floor lowest
+    set idx [lsort -real -indices $tl]
+    set rank [lmap t [lsort -integer $idx] {lsearch -exact $idx $t}]
+    foreach key [array names track "$ch,*"] { lset track($key) 0 [lindex $rank [lindex $track($key) 0]] }
     set ntr($ch) [llength $ends]
+    set lims($ch) [lmap t $idx {lindex $tl $t}]
+    if {[info exists ::env(LAYOUT_DEBUG)]} { puts "channel $ch ($chreg($ch)): $ntr($ch) tracks for [llength $iv] nets" }
 }
 
-# ---- Pass 2: heights, then draw every row ------------------------------------------------------------
+# ---- Pass 2: heights (tracks relative to each row's diffusion bottom), then draw every row ----------
 set y $RING
 set prev ""
 set k 0
@@ -320,12 +336,20 @@ foreach p $plans {
     }
     if {$region ne $prev} { set ybot($region) [expr {$y - $RING}] }
     set prev $region
-    foreach {what ch} [list sd [expr {2*$k}] g [expr {2*$k+1}]] {
-        if {$what eq "g"} { set y [expr {$yb + [dict get $p top]}] }
-        set chy($ch) [expr {$y + $CM}]
-        set y [expr {$y + 2 * $CM + $ntr($ch) * $P}]
-        if {$what eq "sd"} { set yb $y }
-    }
+    set cs [expr {2*$k}]; set cg [expr {$cs + 1}]
+    # source/drain tracks: depth below the diffusion bottom
+    set D [expr {-$P}]
+    for {set t 0} {$t < $ntr($cs)} {incr t} { set D [expr {max($D, ($t + 0.5) * $P - [lindex $lims($cs) $t])}] }
+    set sdtop [expr {$ntr($cs) ? -$D + ($ntr($cs) - 0.5) * $P : -$CM}]
+    set G [expr {$sdtop + $P / 2}]
+    for {set t 0} {$t < $ntr($cg)} {incr t} { set G [expr {max($G, [lindex $lims($cg) $t] - ($t + 0.5) * $P)}] }
+    set bottom [expr {min(-$D - $CM, [dict get $p bot] - 0.1)}]
+    set top [expr {max($G + $ntr($cg) * $P + $CM, [dict get $p top] + 0.1)}]
+    set yb [expr {$y - $bottom}]
+    set chy($cs) [expr {$yb - $D}]
+    set chy($cg) [expr {$yb + $G}]
+    set y [expr {$yb + $top}]
+    if {[info exists ::env(LAYOUT_DEBUG)]} { puts "row $k: yb=$yb D=$D G=$G lims $lims($cs) / $lims($cg)" }
     # devices
     foreach c [dict get $p inst] {
         lassign $c cell ox oy
@@ -333,7 +357,7 @@ foreach p $plans {
         getcell $cell child 0 0 parent [i $ox] [i [expr {$yb + $oy}]]
     }
     # stubs onto the tracks
-    foreach {what ch} [list sd [expr {2*$k}] g [expr {2*$k+1}]] {
+    foreach {what ch} [list sd $cs g $cg] {
         foreach q [dict get $p $what] {
             lassign $q n x yr
             set ty [expr {$chy($ch) + ([lindex $track($ch,$n) 0] + 0.5) * $P}]
