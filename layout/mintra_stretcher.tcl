@@ -81,16 +81,16 @@ set floorplan {
   low N {
     {MPD | MQ | MPD}
     {MDS | MPD | MCNB}
-    {MB0 MRS | MBP MNT | MIIN | MISN | MIFN | MIPN | MDGO | MSON | MQS | MPDS | MRSS}
+    {MB0 MRS | MBP | MIIN | MISN | MIFN | MIPN | MSON}
   }
   ampn N {
-    {MNC1 | MNM1 MNM2 MNM2 MNM1 | MNC2}
-    {D.MNH | MNH MNI MNI MNH | D.MNH | MDI | MS1N | MS3N | MSIN | MSFN | MDGN | MSML | MSMR | MSAL | MSAR}
+    {D.MNH | MNH MNI MNI MNH | D.MNH | MS1N | MDI | MS3N | MDGN | MSIN | MSFN | MQS | MPDS | MRSS | MDGO | MNT}
+    {MSML | MSAL | MNC1 | MNM1 MNM2 MNM2 MNM1 | MNC2 | MSAR | MSMR}
   }
   ampp P {
-    {MCPB | MB8 | D.MPH | MPH MPI MPI MPH | D.MPH | MS1P MS3P | MSIP MSFP | MDGP}
     {MPC1 | MPB MPS1 MPS1 MPT MPT MPS2 MPS2 | MPC2}
-    {MDT MCH MCH MCH MCH MXD MXD MDT MDT MCH MCH | MXU | MIIP | MISP | MIFP | MIPP | MSOP}
+    {MCPB | MB8 | D.MPH | MPH MPI MPI MPH | D.MPH | MS1P MS3P | MSIP MSFP | MDGP}
+    {MDT MCH MCH MCH MCH MXD MXD MDT MDT MCH MCH | MXU | MSOP | MIIP | MISP | MIFP | MIPP}
   }
 }
 set ports {VDD VSS IB IN CHARGE ISOLATE SAMPLE FOLLOW SEPARATE BALANCE DISCHARGE PEAK STOP}
@@ -98,8 +98,8 @@ set ports {VDD VSS IB IN CHARGE ISOLATE SAMPLE FOLLOW SEPARATE BALANCE DISCHARGE
 # ---- Spacings used by the wiring (um) -------------------------------------------------------------
 set P 0.48      ;# metal2 track pitch
 set CM 0.30     ;# channel margin
-set GAP 0.40    ;# between diffusions of one threshold implant
-set VTGAP 0.80  ;# between diffusions of different threshold implants
+set GAP 0.30    ;# between diffusions of one threshold implant
+set VTGAP 0.60  ;# between diffusions of different threshold implants
 set RING 1.0    ;# from devices and channels to a guard ring's centre line
 set TP 0.80     ;# metal3 trunk pitch
 set CAPGAP 1.6  ;# between MIM units
@@ -231,6 +231,7 @@ foreach {region kind rows} $floorplan {
         set p [plan_row $r $x0]
         dict set p region $region; dict set p kind $kind
         lappend plans $p
+        if {[info exists ::env(LAYOUT_DEBUG)]} { puts "width [format %.2f [expr {[dict get $p x1] - $x0}]]: $r" }
         set xmax [expr {max($xmax, [dict get $p x1])}]
     }
 }
@@ -400,7 +401,7 @@ proc ring {kind x1 y1 x2 y2} {
         lassign $e ex ey
         rect $tap [expr {$a - 0.205 - $ex}] [expr {$b - 0.205 - $ey}] [expr {$c + 0.205 + $ex}] [expr {$d + 0.205 + $ey}]
         rect li   [expr {$a - 0.085 - $ex}] [expr {$b - 0.085 - $ey}] [expr {$c + 0.085 + $ex}] [expr {$d + 0.085 + $ey}]
-        lassign [expr {$h ? "0.3 0" : "0 0.3"}] ix iy
+        lassign [expr {$h ? "0.3 0" : "0 0.45"}] ix iy
         rect $con [expr {$a - 0.085 + $ix}] [expr {$b - 0.085 + $iy}] [expr {$c + 0.085 - $ix}] [expr {$d + 0.085 - $iy}]
         rect mcon [expr {$a - 0.085 + $ix}] [expr {$b - 0.085 + $iy}] [expr {$c + 0.085 - $ix}] [expr {$d + 0.085 - $iy}]
         rect m1   [expr {$a - 0.25 - $ex}] [expr {$b - 0.25 - $ey}] [expr {$c + 0.25 + $ex}] [expr {$d + 0.25 + $ey}]
@@ -421,7 +422,8 @@ foreach {x y o} [list $cx1 $cyb 90 $cx2 $cyb 90 $cx1 $cyt 270 $cx2 $cyt 270] {
     box values 0 0 0 0
     getcell $capc $o child 0 0 parent [i $x] [i $y]
 }
-rect m3 0 [expr {$cyb - 8.73}] $capX2 [expr {$cyt + 8.73}]
+# the units' plates meet in the gap between the columns, so that no plate lies under VH's metal4
+rect m3 [expr {$cx1 + 7.9}] [expr {$cyb - 8.73}] [expr {$cx2 - 7.9}] [expr {$cyt + 8.73}]
 # bottom plates to the substrate ring below them
 for {set x 1.5} {$x < $capX2 - 1} {set x [expr {$x + 3}]} {
     via2 $x $lowtop
