@@ -81,16 +81,16 @@ set floorplan {
   low N {
     {MPD | MQ | MPD}
     {MDS | MPD | MCNB}
-    {MB0 MRS | MBP | MIIN | MISN | MIFN | MIPN | MSON}
+    {MB0 MRS | MBP | MIIN | MISN | MIFN | MIPN | MSON | MDGO | MPDS | MRSS | MS1N | MDI | MS3N | MDGN | MSIN | MSFN}
   }
   ampn N {
-    {D.MNH | MNH MNI MNI MNH | D.MNH | MS1N | MDI | MS3N | MDGN | MSIN | MSFN | MQS | MPDS | MRSS | MDGO | MNT}
+    {MNT | D.MNH | MNH MNI MNI MNH | D.MNH | MQS}
     {MSML | MSAL | MNC1 | MNM1 MNM2 MNM2 MNM1 | MNC2 | MSAR | MSMR}
   }
   ampp P {
+    {MCH | MXD | MCH | MDT | MCH | MXU | MSOP | MIIP | MISP | MIFP | MIPP}
     {MPC1 | MPB MPS1 MPS1 MPT MPT MPS2 MPS2 | MPC2}
-    {MCPB | MB8 | D.MPH | MPH MPI MPI MPH | D.MPH | MS1P MS3P | MSIP MSFP | MDGP}
-    {MDT MCH MCH MCH MCH MXD MXD MDT MDT MCH MCH | MXU | MSOP | MIIP | MISP | MIFP | MIPP}
+    {MCPB | D.MPH | MPH MPI MPI MPH | D.MPH | MS1P MS3P | MSIP MSFP | MDGP | MB8}
   }
 }
 set ports {VDD VSS IB IN CHARGE ISOLATE SAMPLE FOLLOW SEPARATE BALANCE DISCHARGE PEAK STOP}
@@ -273,7 +273,13 @@ foreach n [array names netch] {
     if {$a != $b || $n eq "VH"} { lappend order [list $n [expr {$b - $a}]] }
 }
 set taken {}
-foreach nb [lsort -index 1 -integer -decreasing [lsort -index 0 $order]] {
+# the nets whose wiring the hold loop feels most get their trunks first, nearest their pins
+set first {X OL OR FBL FBR FTL FTR GM TAILN TAILP INP PEAK MID}
+foreach nb [lsort -command {apply {{a b} {
+        set i [lsearch $::first [lindex $a 0]]; set j [lsearch $::first [lindex $b 0]]
+        if {$i < 0} { set i 99 }; if {$j < 0} { set j 99 }
+        if {$i != $j} { return [expr {$i - $j}] }
+        return [expr {[lindex $a 1] - [lindex $b 1]}] }}} [lsort -index 0 $order]] {
     set n [lindex $nb 0]
     lassign [span $n] a b
     set lo [expr {$b >= $firstamp ? $capX2 + 1.5 : 0.8}]
