@@ -5,10 +5,13 @@ VDD ?=
 TEMP ?=
 SEEDS ?= 1 2 3 4 5 6 7 8 9 10
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS = build/layout/mintra_stretcher.gds
 
 corner_args = --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
-.PHONY: all netlist rtl sim mc noise inl readback loops startup power droop psrr logic test signoff pending crossings core thscan datasheet clean
+.PHONY: all netlist rtl layout sim mc noise inl readback loops startup power droop psrr logic test signoff pending crossings core thscan datasheet clean
 
 all: netlist rtl
 
@@ -37,18 +40,35 @@ logic:
 crossings: netlist rtl
 	$(PYTHON) scripts/crossings.py --jobs $(or $(JOBS),4)
 
-# Print the run times and the pending list whatever the verdict, then return it
-test: netlist rtl
+# The stretcher core, drawn by one Magic Tcl script (build/layout/mintra_stretcher.mag and .gds)
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/mintra_stretcher.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/mintra_stretcher.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no $@" >&2; exit 1; }
+	@grep '^mintra_stretcher:' build/layout/magic.log
+
+# Draw the core, then sign it off: DRC (KLayout and Magic), LVS, extraction and core_droop at every corner
+core: netlist layout
+	signoff run signoff/mintra_stretcher.toml
+	@echo "make core: drew $(CORE_GDS) with layout/mintra_stretcher.tcl (log build/layout/magic.log)," \
+	      "then ran signoff run signoff/mintra_stretcher.toml (report build/signoff/mintra_stretcher/report.json)"
+
+# Print the run times and the pending list whatever the verdicts, then return them
+test: netlist rtl layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/mintra.toml; verdict=$$?; \
+	signoff run signoff/mintra_stretcher.toml; core=$$?; \
 	$(PYTHON) scripts/bench_times.py; times=$$?; \
 	echo "Pending rows (signoff/pending):"; cat signoff/pending; \
-	[ $$verdict -eq 0 ] && [ $$times -eq 0 ]
+	[ $$verdict -eq 0 ] && [ $$core -eq 0 ] && [ $$times -eq 0 ]
 
 pending:
 	@cat signoff/pending
 
-core thscan datasheet:
+thscan datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 2
 

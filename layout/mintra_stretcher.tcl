@@ -466,7 +466,8 @@ foreach n $ports {
 
 # ---- Write ---------------------------------------------------------------------------------------
 select top cell
-puts "mintra_stretcher: [expr {[lindex [box values] 2] / 200.0 - [lindex [box values] 0] / 200.0}] x [expr {[lindex [box values] 3] / 200.0 - [lindex [box values] 1] / 200.0}] um"
+lassign [box values] bx1 by1 bx2 by2
+puts [format "mintra_stretcher: %.2f x %.2f um" [expr {($bx2 - $bx1) / 200.0}] [expr {($by2 - $by1) / 200.0}]]
 file mkdir build/layout
 cd build/layout
 writeall force
