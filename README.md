@@ -82,7 +82,8 @@ machine:
 
 ```
 make sim           # the whole channel at typical: held peak, flag and baseline
-make test          # unit tests, then signoff run signoff/mintra.toml, then the pending list
+make core          # draw the stretcher core in Magic, then signoff run signoff/mintra_stretcher.toml
+make test          # unit tests, both sign-off configurations, then the pending list
 ```
 
 `make sim CORNER=ss VDD=1.62 TEMP=0` runs the locked corner of a process (tt, ss or
@@ -133,7 +134,8 @@ prints; the channel is not signed off while a row stands there.
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice benches; benches/block/ holds each block's own bench |
 | scripts/ | netlisting, bench runner and the benches' measurements |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| layout/ | the stretcher core's layout, one Magic Tcl script (doc/stretcher_layout.png shows it) |
+| signoff/ | sign-off configurations, locked limits and the pending list |
 | flow/ | the sequencer's OpenROAD flow configuration |
 | tests/ | unit tests, the logic testbenches and the planted faults |
 | doc/ | design review and design notes |
