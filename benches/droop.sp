@@ -31,8 +31,9 @@ rsep sep_s separate 100
 rsmp smp_s sample 100
 rfol fol_s follow 100
 
-* Loads: ADC and mux on PEAK, logic on STOP
+* Loads: ADC and mux on PEAK with the channel's 1 pF MIM beside the core, logic on STOP
 cpeak peak 0 1.02p
+xcpeak peak 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 cstop stop 0 5f
 
 xdut vdd 0 ib in charge isolate sample follow separate balance discharge peak stop mintra_stretcher

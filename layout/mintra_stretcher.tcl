@@ -32,7 +32,7 @@ set devices {
    MPC2  pfet_01v8_lvt   4     2     1  OR         VCP        FTR
    MNC2  nfet_01v8_lvt   4     2     1  OR         VCN        FBR
    MNM2  nfet_01v8       8     4     2  FBR        GM         VSS
-   MPT   pfet_01v8_lvt   8     2     2  TAILP      PB         VDD
+   MPT   pfet_01v8_lvt   16    2     4  TAILP      PB         VDD
    MPH   pfet_01v8_lvt   2     1     1  FBL        VH         TAILP
    MPI   pfet_01v8_lvt   2     1     1  FBR        INP        TAILP
    MNH   nfet_01v8_lvt   2     1     1  FTL        VH         TAILN
@@ -44,16 +44,16 @@ set devices {
    MSAR  nfet_01v8_lvt   0.84  0.15  1  OR         CHARGE     X
    MXU   pfet_01v8       0.42  0.15  1  X          BALANCE    VDD
    MXD   pfet_01v8       1     1     1  X          X          VDD
-   MCH   pfet_01v8       3     1     3  MID        X          VDD
+   MCH   pfet_01v8       2     1     2  MID        X          VDD
    MQS   nfet_01v8       0.42  0.15  1  X          BALANCE    QX
    MQ    nfet_01v8       0.42  17    1  QX         IB         VSS
    MPDS  nfet_01v8       0.42  0.15  1  MID        BALANCE    QM
-   MPD   nfet_01v8       1.26  17    3  QM         IB         VSS
+   MPD   nfet_01v8       0.84  17    2  QM         IB         VSS
    MRSS  nfet_01v8       1     0.15  1  MID        DISCHARGE  RS
    MRS   nfet_01v8       4     4     2  RS         IB         VSS
    MS1N  nfet_01v8_lvt   0.42  0.15  1  MID        ISOLATE_B  VH
    MS1P  pfet_01v8_lvt   0.42  0.35  1  VH         ISOLATE    MID
-   MDI   nfet_01v8_lvt   16    0.5   2  MID        DG         VH
+   MDI   nfet_01v8_lvt   8     0.5   2  MID        DG         VH
    MDGN  nfet_01v8_lvt   0.42  0.15  1  MID        SAMPLE     DG
    MDGP  pfet_01v8_lvt   0.42  0.35  1  DG         SAMPLE_B   MID
    MDGO  nfet_01v8       0.42  0.15  1  DG         SAMPLE_B   VSS
@@ -80,7 +80,7 @@ set cap_unit {15.6 15.6}
 set floorplan {
   low N {
     {MPD | MQ | MPD}
-    {MDS | MPD | MCNB}
+    {MDS | MCNB}
     {MB0 MRS | MBP | MIIN | MISN | MIFN | MIPN | MSON | MDGO | MPDS | MRSS | MS1N | MDI | MS3N | MDGN | MSIN | MSFN}
   }
   ampn N {
@@ -88,8 +88,8 @@ set floorplan {
     {MSML | MSAL | MNC1 | MNM1 MNM2 MNM2 MNM1 | MNC2 | MSAR | MSMR}
   }
   ampp P {
-    {MCH | MXD | MCH | MDT | MCH | MXU | MSOP | MIIP | MISP | MIFP | MIPP}
-    {MPC1 | MPB MPS1 MPS1 MPT MPT MPS2 MPS2 | MPC2}
+    {MCH | MXD | MCH | MDT | MXU | MSOP | MIIP | MISP | MIFP | MIPP}
+    {MPC1 | MPB MPS1 MPS1 MPT MPT MPT MPT MPS2 MPS2 | MPC2}
     {MCPB | D.MPH | MPH MPI MPI MPH | D.MPH | MS1P MS3P | MSIP MSFP | MDGP | MB8}
   }
 }

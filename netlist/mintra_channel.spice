@@ -16,6 +16,9 @@ xstretcher VDD VSS IB_STR SHAPER S_CHARGE S_ISOLATE S_SAMPLE S_FOLLOW S_SEPARATE
 + mintra_stretcher
 xstretcher_ctl VDD VSS DISC STRETCH_RST S_STOP S_CHARGE S_ISOLATE S_SAMPLE S_FOLLOW S_SEPARATE S_BALANCE
 + S_DISCHARGE HELD mintra_stretcher_ctl
+* The stretcher's hold loop drives PEAK and needs 1 pF there besides the ADC's 1 pF: 47 deg or more in hold
+* at every corner and crossing, 41 deg at ff_hot without it. It sits beside the core, outside the drawn cell.
+xcpeak PEAK VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 
 * Test mode: injection, mux and test buffer
 xinject VDD VSS IB_INJ ICAL STEER LOWRANGE RET TEN IN mintra_inject

@@ -80,7 +80,8 @@ FIXTURES = {
 
 
 def stretcher_fixture(levels, drawn=None, hold=False):
-    """The stretcher core in one phase: its controls from sources, IN at the baseline, PEAK on the ADC's 1 pF.
+    """The stretcher core in one phase: its controls from sources, IN at the baseline, PEAK on the ADC's 1 pF
+    and the channel's 1 pF MIM.
 
     levels holds CHARGE, ISOLATE, SAMPLE, FOLLOW, SEPARATE, BALANCE and DISCHARGE as 0 or 1. drawn
     is a DC current taken from the hold node (armed), which sets the one-way source's operating point.
@@ -89,7 +90,8 @@ def stretcher_fixture(levels, drawn=None, hold=False):
     controls = ("CHARGE", "ISOLATE", "SAMPLE", "FOLLOW", "SEPARATE", "BALANCE", "DISCHARGE")
     ports = {"VDD": "vdd", "VSS": "0", "IB": "ib_str", "IN": "in", "PEAK": "peak", "STOP": "stop"}
     ports |= {control: control.lower() for control in controls}
-    lines = [*bias_lines({"IB_STR"}), "vin in_source 0 0.25", "rin in_source in 1k", "cpeak peak 0 1p"]
+    lines = [*bias_lines({"IB_STR"}), "vin in_source 0 0.25", "rin in_source in 1k", "cpeak peak 0 1p",
+             "xcpeak peak 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1"]
     lines += [f"v{control.lower()} {control.lower()} 0 {{{'vdd' if level else 0}}}"
               for control, level in zip(controls, levels)]
     inside = [f"idrawn VH VSS {drawn}"] if drawn else []

@@ -478,14 +478,6 @@ C {devices/lab_pin.sym} 2700 -420 0 0 {name=l122 lab=SEPARATE}
 C {devices/lab_pin.sym} 2740 -420 0 1 {name=l123 lab=VDD}
 T {S3: PEAK off MID while armed, on MID in
 track and hold, so MID follows PEAK in hold} 2580 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -300 0 0 {name=CPK model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
-N 2740 -390 2800 -390 {lab=PEAK}
-N 2800 -390 2800 -330 {lab=PEAK}
-C {devices/lab_pin.sym} 2800 -270 0 0 {name=l250 lab=VSS}
-T {1 pF on PEAK: with the
-ADC's 1 pF, 47 deg or more in
-hold at every corner and crossing
-(41 deg at ff_hot with none)} 2830 -330 0 0 0.2 0.2 {}
 T {Stop comparator} 2840 -700 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2860 -560 0 0 {name=MDT W=1.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
