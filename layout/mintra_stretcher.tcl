@@ -46,9 +46,9 @@ set devices {
    MXD   pfet_01v8       1     1     1  X          X          VDD
    MCH   pfet_01v8       2     1     2  MID        X          VDD
    MQS   nfet_01v8       0.42  0.15  1  X          BALANCE    QX
-   MQ    nfet_01v8       0.42  17    1  QX         IB         VSS
+   MQ    nfet_01v8       0.84  17    2  QX         IB         VSS
    MPDS  nfet_01v8       0.42  0.15  1  MID        BALANCE    QM
-   MPD   nfet_01v8       0.84  17    2  QM         IB         VSS
+   MPD   nfet_01v8       1.68  17    4  QM         IB         VSS
    MRSS  nfet_01v8       1     0.15  1  MID        DISCHARGE  RS
    MRS   nfet_01v8       4     4     2  RS         IB         VSS
    MS1N  nfet_01v8_lvt   0.42  0.15  1  MID        ISOLATE_B  VH
@@ -60,7 +60,7 @@ set devices {
    MS3N  nfet_01v8_lvt   0.42  0.15  1  MID        SEPARATE_B PEAK
    MS3P  pfet_01v8_lvt   0.42  0.35  1  PEAK       SEPARATE   MID
    MDT   pfet_01v8       1.5   1     1  DET        X          VDD
-   MDS   nfet_01v8       0.42  17    1  DET        IB         VSS
+   MDS   nfet_01v8       0.84  17    2  DET        IB         VSS
    MSOP  pfet_01v8       0.84  0.15  1  STOP       DET        VDD
    MSON  nfet_01v8       0.42  0.15  1  STOP       DET        VSS
    MB0   nfet_01v8       2     4     1  IB         IB         VSS
@@ -71,7 +71,7 @@ set devices {
    MCNB  nfet_01v8_lvt   0.42  12    1  VCN        VCN        VSS
 }
 # The hold capacitor: four equal MIM units (top plate VH, bottom plate VSS)
-set cap_unit {15.6 15.6}
+set cap_unit {19.14 19.14}
 
 
 # ---- Floorplan: rows from bottom to top, fingers from left to right -----------------------------------
@@ -80,17 +80,19 @@ set cap_unit {15.6 15.6}
 set floorplan {
   low N {
     {MPD | MQ | MPD}
+    {MPD | MQ | MPD}
     {MDS | MCNB}
-    {MB0 MRS | MBP | MIIN | MISN | MIFN | MIPN | MSON | MDGO | MPDS | MRSS | MS1N | MDI | MS3N | MDGN | MSIN | MSFN}
+    {MB0 MRS | MBP | MIIN | MISN | MIFN | MIPN | MSON | MSIN | MSFN}
   }
   ampn N {
-    {MNT | D.MNH | MNH MNI MNI MNH | D.MNH | MQS}
+    {MNT | D.MNH | MNH MNI MNI MNH | D.MNH}
     {MSML | MSAL | MNC1 | MNM1 MNM2 MNM2 MNM1 | MNC2 | MSAR | MSMR}
+    {MDGO | MDGN | MDI | MS1N | MS3N | MPDS | MRSS | MQS}
   }
   ampp P {
-    {MCH | MXD | MCH | MDT | MXU | MSOP | MIIP | MISP | MIFP | MIPP}
+    {MDGP | MS1P MS3P | MCH | MXD | MCH | MDT | MXU | MSOP | MIIP | MISP | MIFP | MIPP}
     {MPC1 | MPB MPS1 MPS1 MPT MPT MPT MPT MPS2 MPS2 | MPC2}
-    {MCPB | D.MPH | MPH MPI MPI MPH | D.MPH | MS1P MS3P | MSIP MSFP | MDGP | MB8}
+    {MCPB | D.MPH | MPH MPI MPI MPH | D.MPH | MSIP MSFP | MB8}
   }
 }
 set ports {VDD VSS IB IN CHARGE ISOLATE SAMPLE FOLLOW SEPARATE BALANCE DISCHARGE PEAK STOP}
@@ -289,13 +291,15 @@ foreach nb [lsort -command {apply {{a b} {
     set best ""
     for {set x $lo} {$x <= $hi} {set x [expr {$x + $TP / 2}]} {
         set free 1
-        foreach t $taken { lassign $t tx ta tb
-            if {abs($tx - $x) < $TP - 1e-6 && $ta <= $b && $a <= $tb} { set free 0; break } }
+        foreach t $taken { lassign $t tx ta tb tn
+            # the hold node keeps its neighbours three pitches away, to keep switching nets off it
+            set pitch [expr {$n eq "VH" || $tn eq "VH" ? 3 * $TP : $TP}]
+            if {abs($tx - $x) < $pitch - 1e-6 && $ta <= $b && $a <= $tb} { set free 0; break } }
         if {$free && ($best eq "" || abs($x - $want) < abs($best - $want))} { set best $x }
     }
     if {$best eq ""} { error "no room for the trunk of $n" }
     set trunk($n) $best
-    lappend taken [list $best $a $b]
+    lappend taken [list $best $a $b $n]
 }
 
 # ---- Tracks: each net's span in a channel, packed left to right onto metal2 tracks, and the tracks
@@ -422,14 +426,14 @@ foreach {region kind rows} $floorplan {
 
 # ---- Hold capacitor: four MIM units in 2 x 2 around one centre, bottom plates joined on metal3 -------
 set lowtop [lindex $ybox(low) 1]
-set cyb [expr {$lowtop - 0.3 + 8.73}]
-set cyt [expr {$cyb + 17.06 + $CAPGAP}]
+set cyb [expr {$lowtop - 0.3 + ($cl + 1.86) / 2}]
+set cyt [expr {$cyb + $cl + 1.46 + $CAPGAP}]
 foreach {x y o} [list $cx1 $cyb 90 $cx2 $cyb 90 $cx1 $cyt 270 $cx2 $cyt 270] {
     box values 0 0 0 0
     getcell $capc $o child 0 0 parent [i $x] [i $y]
 }
 # the units' plates meet in the gap between the columns, so that no plate lies under VH's metal4
-rect m3 [expr {$cx1 + 7.9}] [expr {$cyb - 8.73}] [expr {$cx2 - 7.9}] [expr {$cyt + 8.73}]
+rect m3 [expr {$cx1 + $cl / 2 + 0.1}] [expr {$cyb - ($cl + 1.86) / 2}] [expr {$cx2 - $cl / 2 - 0.1}] [expr {$cyt + ($cl + 1.86) / 2}]
 # bottom plates to the substrate ring below them
 for {set x 1.5} {$x < $capX2 - 1} {set x [expr {$x + 3}]} {
     via2 $x $lowtop
@@ -437,10 +441,10 @@ for {set x 1.5} {$x < $capX2 - 1} {set x [expr {$x + 3}]} {
     via1 [expr {$x + 0.6}] $lowtop
 }
 # top plates joined on metal4 and carried to VH's trunk
-set vy1 [expr {$cyb + 8.33 - 0.8}]
-set vy2 [expr {$cyt - 8.33 + 0.8}]
+set vy1 [expr {$cyb + $cl / 2 + 0.53 - 0.8}]
+set vy2 [expr {$cyt - $cl / 2 - 0.53 + 0.8}]
 set xv $trunk(VH)
-rect m4 [expr {$cx1 - 7}] $vy1 [expr {$xv + 0.3}] $vy2
+rect m4 [expr {$cx1 - $cl / 2 + 0.8}] $vy1 [expr {$xv + 0.3}] $vy2
 set ys [lsort -real $trunky(VH)]
 set yv [expr {[lindex $ys 0] > $vy2 ? [lindex $ys 0] - 0.6 : ([lindex $ys end] < $vy1 ? [lindex $ys end] + 0.6 : ($vy1 + $vy2) / 2)}]
 rect m3 [expr {$xv - 0.17}] [expr {min($yv, [lindex $ys 0]) - 0.2}] [expr {$xv + 0.17}] [expr {max($yv, [lindex $ys end]) + 0.2}]

@@ -347,7 +347,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1720 -420 0 0 {name=MQS W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 -300 0 0 {name=MQ W=0.42 L=17 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1720 -300 0 0 {name=MQ W=0.84 L=17 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -361,7 +361,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1860 -420 0 0 {name=MPDS W=0.42 L=0.15 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 -300 0 0 {name=MPD W=0.84 L=17 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -300 0 0 {name=MPD W=1.68 L=17 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -373,7 +373,7 @@ C {devices/lab_pin.sym} 1880 -420 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 1840 -300 0 0 {name=l92 lab=IB}
 C {devices/lab_pin.sym} 1880 -300 0 1 {name=l93 lab=VSS}
 C {devices/lab_pin.sym} 1880 -270 0 1 {name=l94 lab=VSS}
-T {class-A balance: 55 nA out of X and twice that
+T {class-A balance: 110 nA out of X and twice that
 out of MID, both 17 um long; the amplifier then
 carries no current at balance, and X stays fast} 1640 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 -420 0 0 {name=MRSS W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -446,10 +446,10 @@ T {one-way diode MDI, lvt 8/0.5 um in two fingers: near weak
 inversion at 2 uA, so the full-scale top (1.03 V at ff, 1.62 V)
 fits under MCH; 1/2 um starved VH by 80 mV mid-rise, and 16 um
 kicks VH down by 1 mV when its gate is tied low in hold} 2380 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -300 0 0 {name=CH1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 -300 0 0 {name=CH2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 -300 0 0 {name=CH3 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 -300 0 0 {name=CH4 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -300 0 0 {name=CH1 model=cap_mim_m3_1 W=19.14 L=19.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 -300 0 0 {name=CH2 model=cap_mim_m3_1 W=19.14 L=19.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 -300 0 0 {name=CH3 model=cap_mim_m3_1 W=19.14 L=19.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 -300 0 0 {name=CH4 model=cap_mim_m3_1 W=19.14 L=19.14 MF=1 spiceprefix=X}
 N 2160 -330 2260 -330 {lab=VH}
 N 2260 -330 2360 -330 {lab=VH}
 N 2360 -330 2460 -330 {lab=VH}
@@ -458,8 +458,9 @@ C {devices/lab_pin.sym} 2160 -270 0 0 {name=l114 lab=VSS}
 C {devices/lab_pin.sym} 2260 -270 0 0 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 2360 -270 0 0 {name=l116 lab=VSS}
 C {devices/lab_pin.sym} 2460 -270 0 0 {name=l117 lab=VSS}
-T {hold capacitor, 2 pF: four equal 15.6 um MIM units
-for a common-centroid layout} 2160 -230 0 0 0.2 0.2 {}
+T {hold capacitor, 4 pF: four equal 22.12 um MIM units
+for a common-centroid layout; at 2 pF the armed loop had
+30 deg at ff_hot with the drawn core's wiring} 2160 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 -420 0 0 {name=MS3N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -483,7 +484,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2860 -560 0 0 {name=MDT W=1.5 L=1 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 2860 -440 0 0 {name=MDS W=0.42 L=17 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2860 -440 0 0 {name=MDS W=0.84 L=17 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -514,7 +515,7 @@ C {devices/lab_pin.sym} 3020 -560 0 1 {name=l132 lab=VDD}
 C {devices/lab_pin.sym} 3020 -440 0 1 {name=l133 lab=VSS}
 C {devices/lab_pin.sym} 3020 -410 0 1 {name=l134 lab=VSS}
 T {MDT copies the X diode 1.5:1 against a copy of the
-55 nA balance sink: STOP rises only once the amplifier
+110 nA balance sink: STOP rises only once the amplifier
 sources 30 % of it, that is after the input has turned} 2840 -380 0 0 0.2 0.2 {}
 T {Bias from IB} -240 200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -180 520 0 0 {name=MB0 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
