@@ -279,6 +279,30 @@ Charge source short of 2 uA
    hold loop still had 40 deg at ss, 85 C and 1.62 V with high R and C (crossings
    table), so the MIM is 1 pF, for 47 deg or more at every corner and crossing.
 
+Armed loop on the drawn core
+   The drawn core's wiring put 21 fF on X and 17 fF and 12 fF on MID and the
+   one-way diode's gate. In armed at 25 nA the diode and the X mirror are the
+   loop's second poles, and its margin at ff_hot fell from 47 deg on the
+   schematic to 26 deg (loops bench on the extracted core). With MID's devices
+   moved into a row beside the charge source (MID 11 fF, gate 6 fF) it was still
+   30 deg. The hold capacitor is now 3 pF and the class-A balance 110 nA, for
+   45 deg at ff_hot on the drawn core. A 4 pF capacitor gave 47 deg, but the
+   charge source then fell 125 mV behind a full-scale rise and held it 18 mV
+   low at ff_hot and 1.62 V. Source degeneration of the PMOS pair by a
+   transmission gate gave 56 deg, but a 1.2 mV track error and 9 to 12 mV of
+   full-scale error, because it lowers the amplifier's gain.
+
+Switching nets beside the hold node
+   On the first drawing STOP's metal3 trunk ran next to the hold node's and
+   coupled 2.3 fF into it, so the edge that declares the peak lifted VH by about
+   1.4 mV. Trunks now keep three pitches from the hold node's trunk (STOP no
+   longer couples into it, and no other signal net couples more than 2.7 fF).
+
+PEAK's compensation capacitor
+   The 1 pF that the hold loop needs on PEAK sits in the channel beside the
+   drawn core rather than inside it, so the core stays the hold capacitor and
+   its amplifier. The loops fixtures and the droop bench load PEAK with it.
+
 Held error at 600 e-
    The row asks for the held 600 e- peak within 0.5 mV of the shaper's. The
    attempts so far, each in the sim bench at tt, ss_cold and ff_hot:

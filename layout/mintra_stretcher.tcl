@@ -60,7 +60,7 @@ set devices {
    MS3N  nfet_01v8_lvt   0.42  0.15  1  MID        SEPARATE_B PEAK
    MS3P  pfet_01v8_lvt   0.42  0.35  1  PEAK       SEPARATE   MID
    MDT   pfet_01v8       1.5   1     1  DET        X          VDD
-   MDS   nfet_01v8       0.84  17    2  DET        IB         VSS
+   MDS   nfet_01v8       0.84  17    1  DET        IB         VSS
    MSOP  pfet_01v8       0.84  0.15  1  STOP       DET        VDD
    MSON  nfet_01v8       0.42  0.15  1  STOP       DET        VSS
    MB0   nfet_01v8       2     4     1  IB         IB         VSS
@@ -81,10 +81,11 @@ set floorplan {
   low N {
     {MPD | MQ | MPD}
     {MPD | MQ | MPD}
-    {MDS | MCNB}
-    {MB0 MRS | MBP | MIIN | MISN | MIFN | MIPN | MSON | MSIN | MSFN}
+    {MCNB}
+    {MB0 MRS | MBP | MIIN | MISN | MIFN | MIPN | MSIN | MSFN}
   }
   ampn N {
+    {MDS | MSON}
     {MNT | D.MNH | MNH MNI MNI MNH | D.MNH}
     {MSML | MSAL | MNC1 | MNM1 MNM2 MNM2 MNM1 | MNC2 | MSAR | MSMR}
     {MDGO | MDGN | MDI | MS1N | MS3N | MPDS | MRSS | MQS}
@@ -292,8 +293,8 @@ foreach nb [lsort -command {apply {{a b} {
     for {set x $lo} {$x <= $hi} {set x [expr {$x + $TP / 2}]} {
         set free 1
         foreach t $taken { lassign $t tx ta tb tn
-            # the hold node keeps its neighbours three pitches away, to keep switching nets off it
-            set pitch [expr {$n eq "VH" || $tn eq "VH" ? 3 * $TP : $TP}]
+            # the hold node keeps its neighbours two pitches away, to keep switching nets off it
+            set pitch [expr {$n eq "VH" || $tn eq "VH" ? 2 * $TP : $TP}]
             if {abs($tx - $x) < $pitch - 1e-6 && $ta <= $b && $a <= $tb} { set free 0; break } }
         if {$free && ($best eq "" || abs($x - $want) < abs($best - $want))} { set best $x }
     }
