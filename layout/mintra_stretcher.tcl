@@ -71,7 +71,7 @@ set devices {
    MCNB  nfet_01v8_lvt   0.42  12    1  VCN        VCN        VSS
 }
 # The hold capacitor: four equal MIM units (top plate VH, bottom plate VSS)
-set cap_unit {19.14 19.14}
+set cap_unit {15.6 15.6}
 
 
 # ---- Floorplan: rows from bottom to top, fingers from left to right -----------------------------------

@@ -446,10 +446,10 @@ T {one-way diode MDI, lvt 8/0.5 um in two fingers: near weak
 inversion at 2 uA, so the full-scale top (1.03 V at ff, 1.62 V)
 fits under MCH; 1/2 um starved VH by 80 mV mid-rise, and 16 um
 kicks VH down by 1 mV when its gate is tied low in hold} 2380 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -300 0 0 {name=CH1 model=cap_mim_m3_1 W=19.14 L=19.14 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 -300 0 0 {name=CH2 model=cap_mim_m3_1 W=19.14 L=19.14 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 -300 0 0 {name=CH3 model=cap_mim_m3_1 W=19.14 L=19.14 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 -300 0 0 {name=CH4 model=cap_mim_m3_1 W=19.14 L=19.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -300 0 0 {name=CH1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 -300 0 0 {name=CH2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 -300 0 0 {name=CH3 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 -300 0 0 {name=CH4 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
 N 2160 -330 2260 -330 {lab=VH}
 N 2260 -330 2360 -330 {lab=VH}
 N 2360 -330 2460 -330 {lab=VH}
