@@ -156,7 +156,9 @@ Preamplifier loaded by the CR stage
    pole-zero copies are now a quarter of their old values and Rd and Rcd four
    times theirs, which keeps every ratio and time constant. The step now reaches
    94% of its height in 0.1 us. The shaper's gain rose by 12%, so the inverting
-   stage's input resistor is now 182 kOhm (gain 1.44). ENC rose from 23.0 to
+   stage's input resistor is now 186 kOhm (gain 1.41), which puts 27,000 e- at
+   0.64 V at tt, as the level plan has it. At 182 kOhm the sample with the
+   highest gain at ff_hot and 1.62 V compressed by 2.08% with the drawn core. ENC rose from 23.0 to
    25.5 e- at tt (enc bench), mostly in the first shaper stage, whose input
    capacitance now counts for more.
 

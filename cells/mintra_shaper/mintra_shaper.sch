@@ -6,7 +6,7 @@ S {}
 E {}
 T {Shaper: active CR-RC stage, inverter, Sallen-Key low-pass and baseline holder} -400 -640 0 0 0.5 0.5 {}
 T {CR stage and A1: Cd into the virtual ground FB0, pole-zero MOS across Cd, Rd || Cf1 around A1} 0 -540 0 0 0.3 0.3 {}
-T {Inverter A3: V1 = 2 REFI - V0 (gain 1.44), the holder's current into FBI sets the rest} 1480 -540 0 0 0.3 0.3 {}
+T {Inverter A3: V1 = 2 REFI - V0 (gain 1.41), the holder's current into FBI sets the rest} 1480 -540 0 0 0.3 0.3 {}
 T {Sallen-Key, gain 2, two poles} 2420 -540 0 0 0.3 0.3 {}
 T {Baseline holder: slow OTA on OUT, integrator, degenerated current into FBI} 3500 -540 0 0 0.3 0.3 {}
 T {Bias: unit diode, filtered PMOS gate line} 0 680 0 0 0.3 0.3 {}
@@ -145,14 +145,14 @@ T {Miller 1 pF} 1160 155 0 0 0.2 0.2 {}
 N 1260 150 1260 190 {lab=D1B}
 N 1260 90 1340 90 {lab=V0}
 N 1440 120 1500 120 {lab=V0}
-C {sky130_fd_pr/res_high_po.sym} 1530 120 1 0 {name=RI W=0.35 L=198.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1530 120 1 0 {name=RI W=0.35 L=202.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1530 100 0 1 {name=l20 lab=VSS}
-T {Ri 182k: shaper gain 24 uV/e at tt} 1500 150 0 0 0.2 0.2 {}
+T {Ri 186k: shaper gain 24 uV/e at tt, 0.65 V for 27,000 e-} 1500 150 0 0 0.2 0.2 {}
 N 1560 120 1680 120 {lab=FBI}
 N 1620 120 1620 -150 {lab=FBI}
 C {devices/lab_pin.sym} 1620 -150 0 0 {name=l21 lab=FBI}
 C {sky130_fd_pr/res_high_po.sym} 1950 -150 3 0 {name=RFI W=0.35 L=287.02 model=res_high_po spiceprefix=X mult=1}
-T {Rfi 262k = 1.44 Ri} 1870 -110 0 0 0.2 0.2 {}
+T {Rfi 262k = 1.41 Ri} 1870 -110 0 0 0.2 0.2 {}
 N 1620 -150 1920 -150 {lab=FBI}
 N 1980 -150 2340 -150 {lab=V1}
 C {devices/lab_pin.sym} 1950 -130 0 1 {name=l22 lab=VSS}
