@@ -56,10 +56,12 @@ core: netlist layout
 	@echo "make core: drew $(CORE_GDS) with layout/mintra_stretcher.tcl (log build/layout/magic.log)," \
 	      "then ran signoff run signoff/mintra_stretcher.toml (report build/signoff/mintra_stretcher/report.json)"
 
-# Print the run times and the pending list whatever the verdicts, then return them
+# Print the run times and the pending list whatever the verdicts, then return them.
+# Runs leave two cores free, so that each run's time stays near its one-thread CPU time.
+SIGNOFF_JOBS ?= 6
 test: netlist rtl layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/mintra.toml; verdict=$$?; \
+	signoff run signoff/mintra.toml -j $(SIGNOFF_JOBS); verdict=$$?; \
 	signoff run signoff/mintra_stretcher.toml; core=$$?; \
 	$(PYTHON) scripts/bench_times.py; times=$$?; \
 	echo "Pending rows (signoff/pending):"; cat signoff/pending; \

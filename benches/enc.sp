@@ -28,7 +28,7 @@ cleak_block leak_block 0 1u
 * leakage. Its first value, 1 GOhm, serves as the thermal reference that gives 4kT.
 rfb_correction in feedback_block 1g
 cfb_block feedback_block 0 1u
-iq in 0 dc 0 ac 1 pwl(0 0 5u 0 5.002u {q600*echarge/tq} 5.018u {q600*echarge/tq} 5.02u 0)
+iq in 0 dc 0 ac 1 pwl(0 0 4u 0 4.002u {q600*echarge/tq} 4.018u {q600*echarge/tq} 4.02u 0)
 vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0)
 rrst rst_source rst 100
 
@@ -91,7 +91,7 @@ write enc_noise.raw
 * Measure the gain per electron on the same circuit
 setplot const
 save v(xdut.shaper)
-tran 10n 20u 0 100n
+tran 10n 11u 0 100n
 wrdata enc_pulse.dat v(xdut.shaper)
 .endc
 .end

@@ -71,7 +71,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.shaper) v(peak) v(held)
-tran 10n 210u 0 20n
+tran 10n 195u 0 20n
 wrdata inl.dat v(xdut.shaper) v(peak) v(held)
 .endc
 .end

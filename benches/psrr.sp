@@ -20,7 +20,7 @@ cdet in 0 150f
 ileak in 0 1p
 
 * Test charge, 600 e- as a 20 ns current pulse, for the gain per electron
-iq in 0 dc 0 pwl(0 0 5u 0 5.002u {q600*echarge/tq} 5.018u {q600*echarge/tq} 5.02u 0)
+iq in 0 dc 0 pwl(0 0 4u 0 4.002u {q600*echarge/tq} 4.018u {q600*echarge/tq} 4.02u 0)
 vrst rst_source 0 pwl(0 0 1u 0 1.005u {vdd} 2u {vdd} 2.005u 0)
 rrst rst_source rst 100
 
@@ -72,7 +72,7 @@ wrdata psrr_vddpa.dat shaper_per_volt
 * Measure the gain per electron on the same circuit
 setplot const
 save v(xdut.shaper)
-tran 10n 20u 0 100n
+tran 10n 11u 0 100n
 wrdata psrr_pulse.dat v(xdut.shaper)
 .endc
 .end

@@ -358,11 +358,15 @@ def noise_shares(spectra, gain, shares=ENC_SHARES):
     return {share: math.sqrt(value) / gain for share, value in power.items()}
 
 
+# The enc and psrr benches' 600 e- test pulse, 2 us after their power-up reset ends
+TEST_PULSE = 4e-6
+
+
 def enc_figures(folder, charge=600):
     pulse = load(folder / "enc_pulse.dat")
     time, shaper = column(pulse, "time"), column(pulse, "v(xdut.shaper)")
-    base = mean_between(time, shaper, 3e-6, 4.9e-6)
-    _, top = peak(time, shaper, 5e-6, 15e-6)
+    base = mean_between(time, shaper, TEST_PULSE - 1.1e-6, TEST_PULSE - 0.1e-6)
+    _, top = peak(time, shaper, TEST_PULSE, TEST_PULSE + 10e-6)
     gain = (top - base) / charge
     if gain <= 0:
         raise MeasureError("the test pulse gave no positive peak")
@@ -396,8 +400,8 @@ def supply_rejection(frequency, shaper_per_volt, gain, low=1e3, high=10e6):
 def psrr_figures(folder, charge=600):
     pulse = load(folder / "psrr_pulse.dat")
     time, shaper = column(pulse, "time"), column(pulse, "v(xdut.shaper)")
-    base = mean_between(time, shaper, 3e-6, 4.9e-6)
-    _, top = peak(time, shaper, 5e-6, 15e-6)
+    base = mean_between(time, shaper, TEST_PULSE - 1.1e-6, TEST_PULSE - 0.1e-6)
+    _, top = peak(time, shaper, TEST_PULSE, TEST_PULSE + 10e-6)
     gain = (top - base) / charge
     if gain <= 0:
         raise MeasureError("the test pulse gave no positive peak")

@@ -75,16 +75,21 @@ shaper stage's 1/f noise.
 
 ## Using it
 
-You need the tools of this machine: ngspice, xschem, Icarus Verilog, Yosys and
-OpenROAD with its flow scripts, the SKY130 kit under `PDK_ROOT`, and `signoff`, the
-project's sign-off tool. Two commands do all the set-up and checking on a fresh
-machine:
+You need the tools of this machine: ngspice, xschem, Magic, KLayout, Netgen, Icarus
+Verilog, Yosys and OpenROAD with its flow scripts, the SKY130 kit under `PDK_ROOT`,
+and `signoff`, the project's sign-off tool. Two commands do all the set-up and
+checking on a fresh machine:
 
 ```
 make sim           # the whole channel at typical: held peak, flag and baseline
-make core          # draw the stretcher core in Magic, then signoff run signoff/mintra_stretcher.toml
-make test          # unit tests, both sign-off configurations, then the pending list
+make test          # unit tests, the core's layout, both sign-off configurations, the pending list
 ```
+
+`make core` draws the stretcher core with layout/mintra_stretcher.tcl in Magic and
+runs its own configuration, signoff/mintra_stretcher.toml (DRC in KLayout and Magic,
+LVS, capacitance extraction and the droop row on the extracted core). `make crossings`
+runs the short benches at the four crossings of process, supply, temperature and
+passives that the sign-off corners leave out, and rewrites doc/crossings.rst.
 
 `make sim CORNER=ss VDD=1.62 TEMP=0` runs the locked corner of a process (tt, ss or
 ff) with your supply and temperature in place of its own. `make mc VDD=1.62` runs the
