@@ -24,7 +24,7 @@ iq in 0 pwl(0 0 20u 0 20.002u {q600*echarge/tq} 20.018u {q600*echarge/tq} 20.02u
 
 * Read-out resets: at power-up, after the 600 e- hold, and during the 27,000 e- tail while DISC is still high.
 * The power-up reset is asserted from time zero, so that the operating point finds the stretcher's
-* latches cleared, and lasts 5 us, because the 2 uA reset current needs 3 us to clear 3 pF from 1.98 V.
+* latches cleared, and lasts 5 us, because the 2 uA reset current needs 4 us to clear 4 pF from 1.98 V.
 vrst rst_source 0 pwl(0 {vdd} 5u {vdd} 5.005u 0 32u 0 32.005u {vdd} 34u {vdd} 34.005u 0 45u 0 45.005u {vdd} 47u {vdd} 47.005u 0)
 rrst rst_source rst 100
 

@@ -66,7 +66,7 @@ Slew into Cd compressed full scale
    With 12 uA in the output branch the preamplifier slewed into Cd, and the shaped
    full-scale pulse came out 1.6% short of twice the half-scale one at 1.62 V. Cd
    now sits behind 41 kOhm (0.42 us with its 10.3 pF), which limits the current
-   it draws. Between the 13,500 e- and 27,000 e- pulses the shaper output gains
+   it draws (now 162 kOhm and 2.6 pF, see "Preamplifier loaded by the CR stage"). Between the 13,500 e- and 27,000 e- pulses the shaper output gains
    1.2% at tt and 1.3% at ss_cold, and 0.1% at ff_hot, all at 1.62 V.
 
 Shaper
@@ -361,9 +361,9 @@ Spike on IN at reset
    FOLLOW break before they make through the delay cell on HOLD.
 
 Reset from any starting state
-   The reset is a 2 uA current that discharges MID, VH and PEAK (3 pF in all), so
-   it takes 3 us from 1.98 V. The channel's sim bench applies a 4 us reset at
-   power-up. A 1 us read-out reset after a full-scale hold leaves VH about
+   The reset is a 2 uA current that discharges MID, VH and PEAK (4 pF in all with
+   PEAK's MIM and the ADC), so it takes 4 us from 1.98 V. The channel's benches
+   assert the power-up reset from time zero for 5 us. A 1 us read-out reset after a full-scale hold leaves VH about
    0.3 V, and track then brings it down at the balance current.
 
 Discriminator
