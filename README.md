@@ -98,6 +98,8 @@ LVS, capacitance extraction and the droop row on the extracted core). `make cros
 runs the short benches at the four crossings of process, supply, temperature and
 passives that the sign-off corners leave out, and rewrites doc/crossings.rst.
 
+`make sim` and the other single-bench targets simulate every cell from its schematic;
+`make test` judges the channel with the stretcher core extracted from its layout.
 `make sim CORNER=ss VDD=1.62 TEMP=0` runs the locked corner of a process (tt, ss or
 ff) with your supply and temperature in place of its own. `make mc VDD=1.62` runs the
 mismatch bench over fixed seeds, `make noise` integrates `.noise` into ENC, and
