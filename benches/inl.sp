@@ -71,6 +71,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.shaper) v(peak) v(held)
+* 20 ns steps: longer steps at DISC edges can flip the stretcher control latches
 tran 10n 195u 0 20n
 wrdata inl.dat v(xdut.shaper) v(peak) v(held)
 .endc

@@ -102,6 +102,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.shaper) v(peak) v(disc) v(held) v(xdut.xshaper.v1) v(qset)
+* 20 ns steps: at 50 ns a retried step at a DISC edge flipped the stretcher control latches
 tran 10n 96u 0 20n
 wrdata mc.dat v(xdut.shaper) v(peak) v(disc) v(held) v(xdut.xshaper.v1) v(qset)
 .endc

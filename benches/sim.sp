@@ -55,6 +55,8 @@ cheld held 0 20f
 xdut vdd 0 vddpa in vbl vth ical rst clk rst_n test_en start inj0 inj1 inj2 inj3 burst0 burst1 burst2 burst3
 + lowrange_in sel_in disc held peak tout busy hits0 hits1 hits2 hits3 hits4 hits5 hits6 hits7 mintra_channel
 
+* reltol 1e-4: the default 1e-3 of a 1 V level is twice the 0.5 mV held-error limit, and it also
+* keeps the control latches from flipping in retried steps at DISC edges
 .option gmin=1e-15 method=gear reltol=1e-4
 
 .control

@@ -208,9 +208,9 @@ Hold node 37 mV below the baseline in track
    The first circuit tracked through the one-way charge path against a 0.5 uA
    pull-down, so the amplifier, whose output drove a diode, needed tens of
    millivolts of input to carry the pull-down current. The charge path is now
-   class A in track: 55 nA is drawn from the X diode and twice that from MID, so
-   the amplifier carries no current at balance. PEAK follows the shaper within
-   0.5 mV at tt (sim bench).
+   class A in track: 55 nA (110 nA since the core was drawn) is drawn from the
+   X diode and twice that from MID, so the amplifier carries no current at
+   balance. PEAK follows the shaper within 0.5 mV at tt (sim bench).
 
 Peak declared while the hold node was catching up
    A stop detector on the charge current fired as soon as the current fell, which

@@ -458,9 +458,10 @@ C {devices/lab_pin.sym} 2160 -270 0 0 {name=l114 lab=VSS}
 C {devices/lab_pin.sym} 2260 -270 0 0 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 2360 -270 0 0 {name=l116 lab=VSS}
 C {devices/lab_pin.sym} 2460 -270 0 0 {name=l117 lab=VSS}
-T {hold capacitor, 4 pF: four equal 22.12 um MIM units
-for a common-centroid layout; at 2 pF the armed loop had
-30 deg at ff_hot with the drawn core's wiring} 2160 -230 0 0 0.2 0.2 {}
+T {hold capacitor, 2 pF: four equal 15.6 um MIM units
+for a common-centroid layout; 3 and 4 pF bought armed-loop
+margin on the drawn core but cost the read-out reset and
+the full-scale slew (design notes)} 2160 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 -420 0 0 {name=MS3N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
