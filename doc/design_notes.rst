@@ -199,7 +199,7 @@ Start-up slowed by the filter
 Stretcher
 ---------
 
-The stretcher is split into the analog core (mintra_stretcher, 57 transistors and
+The stretcher is split into the analog core (mintra_stretcher, 65 transistors and
 four MIM units) and its phase logic (mintra_stretcher_ctl, standard cells). The
 figures below come from the schematics in ngspice, in the block runs named, with
 the corner's models.
@@ -214,10 +214,9 @@ Hold node 37 mV below the baseline in track
 
 Peak declared while the hold node was catching up
    A stop detector on the charge current fired as soon as the current fell, which
-   happened while the gap from track was being closed. STOP now compares a 1.5:1
-   copy of the X diode with a copy of the balance sink, so it rises only once the
-   amplifier sources 30% of the balance current, that is once the input has
-   turned. The hold latch also needs STOP to have been low while armed.
+   happened while the gap from track was being closed. STOP now rises only once
+   the X diode carries less than two thirds of its rest current, that is once
+   the amplifier sources a third of it and the input has turned. The hold latch also needs STOP to have been low while armed.
 
 Offsets did not cancel between armed and hold
    With the amplifier driving PEAK straight from its output in hold, its output
@@ -335,8 +334,8 @@ Held error at 600 e-
    Figures are held minus shaper peak in mV. The spread between ss_cold and
    ff_hot stays near 1.4 mV, so a shift of the diode's gate kick alone can't
    bring both inside the window. Turning the class-A balance off while armed
-   was also simulated at the three corners: the stop detector, which compares
-   the X current with a copy of the balance sink, then stopped 4 mV early at
+   was also simulated at the three corners: the stop detector, which then
+   compared the X current with a copy of the balance sink, stopped 4 mV early at
    600 e-, so the balance stays.
 
    Probing VH, MID and PEAK around the 600 e- peak (sim bench with a 10 ns
@@ -355,6 +354,62 @@ Held error at 600 e-
    shrinks the kick and moves every corner up by about 0.3 mV, which alone
    does not narrow the spread. What remains is to bring the two sides of the
    folded cascode to the same level, which changes the core's topology.
+
+Stop comparator rested past its threshold
+   MDT copied the X diode 1.5:1 against a copy of the 110 nA balance sink, so the
+   rest level sat only a third above the threshold, and the copies' mismatch
+   (MDT against MCH, the sink against MPD) could move it past. In 3 of 80
+   mismatch samples at 1.62 V a 600 e- pulse fired and was never held: STOP
+   rested high, and the few tens of nA that the pulse's rise adds after arming did
+   not bring it low, so SEEN and HOLD were never set. The stop_shift bench moves
+   every transistor on DET by three sigma of its own mismatch toward holding STOP
+   high, at ss_cold. On the old core it held nothing (held error -5.4 mV).
+
+   The comparator now samples its own current. In track three equal sink units
+   (0.42 um by 16 um) are diode-connected through MDSB and MDSW and carry exactly
+   what MDT gives. Arming opens MDSW, which holds their gate SG, and steers the
+   third unit to VDD, so DET sees two thirds of the sampled current against MDT's
+   live one, and STOP rises once X carries less than two thirds of its rest
+   current. The copies' mismatch cancels, and only the match of the three units
+   sets that level. The sample must be the rest current, not the track current of
+   a rising pulse, which is inflated by PEAK's 2 pF that the armed loop no longer
+   drives. MCSG (0.85 pF) and units in moderate inversion make SG settle in about
+   0.5 us, and MDSB holds SG through a reset. A low-threshold read-out (MRN against
+   0.12 uA) reads DET's track level as high, so STOP rests low in track and at
+   arming as before, and two inverters give it clean edges.
+
+   These versions were simulated first:
+
+   ======================================================  ================================
+   Version                                                 Result
+   ======================================================  ================================
+   third unit switched off at its source                   its source rose and lifted SG
+                                                           through Cgs: no hold at any corner
+   NOR or NAND read-out, STOP forced in track               STOP moved at the arming step,
+                                                           and at ff_hot the control latches
+                                                           set HOLD in that step (inl bench)
+   fast sample (units 1/16 um, 0.14 pF), inverter          DET stopped at 1.21 V at ff_hot;
+   read-outs                                               with the NAND, pulses of 6,000 e-
+                                                           and more held early at ff_hot
+                                                           (INL 1474% on the drawn core)
+   third unit steered to VSS                               its channel charge pulled SG 16 mV
+                                                           low
+   MID against VH with a 76 mV offset, no sample           MID fell below VH before the hold,
+                                                           and S1 leaked 2 to 3 mV off VH
+   comparator rows added to the amplifier's region         longer X and MID wiring: armed
+                                                           loop 29 deg at ff_hot; SA's trunk
+                                                           beside VH's lifted VH 1.7 mV at tt
+   ======================================================  ================================
+
+   The comparator now stands in its own rows under the hold capacitor (an n-well
+   row at the bottom and two rows in the NMOS region), so the amplifier's rows and
+   wiring are as before, and the trunks of DET, SG, SA, SB and STOP run at the
+   far side from VH's. The core is 65 um by 87 um. HELD rises 0.7 to 1.3 us after
+   the 600 e- peak at the three corners (one 600 e- pulse on the schematic),
+   0.3 to 0.5 us later than before, because STOP now needs DET to fall to about
+   0.3 V. With the drawn core the stop_shift bench holds with the devices moved,
+   and the held error at 600 e- is 0.35, 0.47 and 1.20 mV at tt, ss_cold and
+   ff_hot (sim bench), against 0.56, 0.27 and 1.56 mV before.
 
 Spike on IN at reset
    The input and feedback switches overlapped and put 190 mV on IN. SAMPLE and

@@ -60,9 +60,20 @@ set devices {
    MS3N  nfet_01v8_lvt   0.42  0.15  1  MID        SEPARATE_B PEAK
    MS3P  pfet_01v8_lvt   0.42  0.35  1  PEAK       SEPARATE   MID
    MDT   pfet_01v8       1.5   1     1  DET        X          VDD
-   MDS   nfet_01v8       0.84  17    1  DET        IB         VSS
-   MSOP  pfet_01v8       0.84  0.15  1  STOP       DET        VDD
-   MSON  nfet_01v8       0.42  0.15  1  STOP       DET        VSS
+   MDS1  nfet_01v8       0.42  16    1  DET        SG         VSS
+   MDS2  nfet_01v8       0.42  16    1  DET        SG         VSS
+   MDS3  nfet_01v8       0.42  16    1  DS3        SG         VSS
+   MDSE  nfet_01v8       0.42  0.15  1  DET        ISOLATE_B  DS3
+   MDSD  pfet_01v8       0.84  0.15  1  DS3        ISOLATE_B  VDD
+   MDSB  nfet_01v8       0.42  0.15  1  DET        BALANCE    DSW
+   MDSW  nfet_01v8       0.42  0.15  1  DSW        ISOLATE_B  SG
+   MCSG  pfet_01v8_lvt   10    10    1  VDD        SG         VDD
+   MRN   nfet_01v8_lvt   0.84  0.5   1  SA         DET        VSS
+   MRP   pfet_01v8_lvt   1     2     1  SA         PB         VDD
+   MSOP  pfet_01v8       0.84  0.15  1  SB         SA         VDD
+   MSON  nfet_01v8       0.42  0.15  1  SB         SA         VSS
+   MSBP  pfet_01v8       0.84  0.15  1  STOP       SB         VDD
+   MSBN  nfet_01v8       0.42  0.15  1  STOP       SB         VSS
    MB0   nfet_01v8       2     4     1  IB         IB         VSS
    MPB   pfet_01v8_lvt   4     2     1  PB         PB         VDD
    MCPB  pfet_01v8_lvt   1     2     1  VCP        VCP        PB
@@ -78,24 +89,30 @@ set cap_unit {15.6 15.6}
 # Names side by side share diffusion; '|' starts a new one; D.X is a dummy finger like X's, tied to its
 # rail. Region "low" spans the whole width under the hold capacitor; "ampn" and "ampp" stand beside it.
 set floorplan {
+  stopp P {
+    {MCSG | MDSD | MSOP | MSBP}
+  }
   low N {
+    {MDSB | MDSW | MDSE | MRN | MSON | MSBN}
+    {MDS3 MDS1 MDS2}
     {MPD | MQ | MPD}
     {MPD | MQ | MPD}
     {MCNB}
     {MB0 MRS | MBP | MIIN | MISN | MIFN | MIPN | MSIN | MSFN}
   }
   ampn N {
-    {MDS | MSON}
     {MNT | D.MNH | MNH MNI MNI MNH | D.MNH}
     {MSML | MSAL | MNC1 | MNM1 MNM2 MNM2 MNM1 | MNC2 | MSAR | MSMR}
     {MDGO | MDGN | MDI | MS1N | MS3N | MPDS | MRSS | MQS}
   }
   ampp P {
-    {MDGP | MS1P MS3P | MCH | MXD | MCH | MDT | MXU | MSOP | MIIP | MISP | MIFP | MIPP}
+    {MDGP | MS1P MS3P | MCH | MXD | MCH | MDT | MXU | MIIP | MISP | MIFP | MIPP}
     {MPC1 | MPB MPS1 MPS1 MPT MPT MPT MPT MPS2 MPS2 | MPC2}
-    {MCPB | D.MPH | MPH MPI MPI MPH | D.MPH | MSIP MSFP | MB8}
+    {MCPB | D.MPH | MPH MPI MPI MPH | D.MPH | MSIP MSFP | MB8 | MRP}
   }
 }
+# regions that span the whole width under the hold capacitor
+set fullwidth {stopp low}
 set ports {VDD VSS IB IN CHARGE ISOLATE SAMPLE FOLLOW SEPARATE BALANCE DISCHARGE PEAK STOP}
 
 # ---- Spacings used by the wiring (um) -------------------------------------------------------------
@@ -229,7 +246,7 @@ set ampx0 [expr {$capX2 + 1.0}]
 # ---- Pass 1 over the floorplan ---------------------------------------------------------------------
 set plans {}; set xmax 0
 foreach {region kind rows} $floorplan {
-    set x0 [expr {($region eq "low" ? 0 : $ampx0) + $RING}]
+    set x0 [expr {($region in $fullwidth ? 0 : $ampx0) + $RING}]
     foreach r $rows {
         set p [plan_row $r $x0]
         dict set p region $region; dict set p kind $kind
@@ -239,9 +256,9 @@ foreach {region kind rows} $floorplan {
     }
 }
 set XR [expr {$xmax + $RING}]
-set rings(low) [list 0 $XR]
-set rings(ampn) [list $ampx0 $XR]
-set rings(ampp) [list $ampx0 $XR]
+foreach {region kind rows} $floorplan {
+    set rings($region) [list [expr {$region in $fullwidth ? 0 : $ampx0}] $XR]
+}
 
 # ---- Channels: net -> pins, for the source/drain channel (2k) and the gate channel (2k+1) of row k ---
 # A source/drain track may run over the devices up to its lowest stripe's top, a gate track down to
@@ -250,7 +267,7 @@ set nch [expr {2 * [llength $plans]}]
 set firstamp -1
 set k 0
 foreach p $plans {
-    if {$firstamp < 0 && [dict get $p region] ne "low"} { set firstamp [expr {2 * $k}] }
+    if {$firstamp < 0 && [dict get $p region] ni $fullwidth} { set firstamp [expr {2 * $k}] }
     foreach {what ch} [list sd [expr {2*$k}] g [expr {2*$k+1}]] {
         foreach q [dict get $p $what] {
             lassign $q n x yr yt
@@ -278,6 +295,9 @@ foreach n [array names netch] {
 set taken {}
 # the nets whose wiring the hold loop feels most get their trunks first, nearest their pins
 set first {X OL OR FBL FBR FTL FTR GM TAILN TAILP INP PEAK MID}
+# the stop comparator's nets swing rail to rail after arming, while VH floats, so their trunks
+# go to the far side, away from the hold node's trunk
+set far {DET SA SB STOP SG DSW DS3}
 foreach nb [lsort -command {apply {{a b} {
         set i [lsearch $::first [lindex $a 0]]; set j [lsearch $::first [lindex $b 0]]
         if {$i < 0} { set i 99 }; if {$j < 0} { set j 99 }
@@ -288,7 +308,7 @@ foreach nb [lsort -command {apply {{a b} {
     set lo [expr {$b >= $firstamp ? $capX2 + 1.5 : 0.8}]
     set hi [expr {$XR - 0.8}]
     set xs [lsort -real $netx($n)]
-    set want [expr {$n eq "VH" ? $lo : [lindex $xs [expr {[llength $xs] / 2}]]}]
+    set want [expr {$n eq "VH" ? $lo : ($n in $far ? $hi : [lindex $xs [expr {[llength $xs] / 2}]])}]
     set best ""
     for {set x $lo} {$x <= $hi} {set x [expr {$x + $TP / 2}]} {
         set free 1
@@ -342,12 +362,14 @@ set prev ""
 set k 0
 foreach p $plans {
     set region [dict get $p region]
+    set kind [dict get $p kind]
     if {$prev ne "" && $region ne $prev} {
         set ybox($prev) [list $ybot($prev) [expr {$y + $RING}]]
-        set y [expr {$y + 2 * $RING + ($region eq "ampp" ? 1.4 : 0)}]
+        set y [expr {$y + 2 * $RING + ($kind eq "P" || $prevkind eq "P" ? 1.4 : 0)}]
     }
     if {$region ne $prev} { set ybot($region) [expr {$y - $RING}] }
     set prev $region
+    set prevkind $kind
     set cs [expr {2*$k}]; set cg [expr {$cs + 1}]
     # source/drain tracks: depth below the diffusion bottom
     set D [expr {-$P}]
@@ -424,6 +446,11 @@ foreach {region kind rows} $floorplan {
     lassign $ybox($region) rb rt
     ring $kind $rl $rb $rr $rt
 }
+# join the lower n-well ring to the amplifier's on metal3 up the right-hand ring edge
+set ys [expr {([lindex $ybox(stopp) 0] + [lindex $ybox(stopp) 1]) / 2}]
+set ya [expr {([lindex $ybox(ampp) 0] + [lindex $ybox(ampp) 1]) / 2}]
+foreach y [list $ys $ya] { via1 $XR $y; via2 $XR $y }
+rect m3 [expr {$XR - 0.17}] [expr {$ys - 0.17}] [expr {$XR + 0.17}] [expr {$ya + 0.17}]
 
 # ---- Hold capacitor: four MIM units in 2 x 2 around one centre, bottom plates joined on metal3 -------
 set lowtop [lindex $ybox(low) 1]
@@ -455,7 +482,7 @@ via3 $xv $yv
 # ---- Port labels on metal ------------------------------------------------------------------------
 proc mark {name layer x y} { box values [i $x] [i $y] [i $x] [i $y]; label $name c $layer }
 foreach n $ports {
-    if {$n eq "VSS"} { mark VSS m1 0 [expr {$lowtop / 2}]; continue }
+    if {$n eq "VSS"} { mark VSS m1 0 [expr {([lindex $ybox(low) 0] + $lowtop) / 2}]; continue }
     if {$n eq "VDD"} { mark VDD m1 [lindex $rings(ampp) 0] [expr {[lindex $ybox(ampp) 0] + 1}]; continue }
     if {[info exists trunk($n)]} {
         set ys [lsort -real $trunky($n)]

@@ -435,12 +435,17 @@ def search_trials(time, disc, qset, half, search, spacing=8e-6):
     return trials
 
 
+# The read-out reset that follows the mismatch bench's 600 e- pulse
+MC_RESET_600 = 65.5e-6
+
+
 def mc_figures(folder):
     data = load(folder / "mc.dat")
     time = column(data, "time")
     shaper, peak_out, disc = column(data, "v(xdut.shaper)"), column(data, "v(peak)"), column(data, "v(disc)")
     half = float(os.environ.get("SIGNOFF_VDD", "0") or 0) / 2 or disc.max() / 2
-    check_arming(time, disc, column(data, "v(held)"), half)
+    held = column(data, "v(held)")
+    check_arming(time, disc, held, half)
     held_half, held_full = held_heights(time, shaper, peak_out, (70e-6, 86e-6))
     first_stage = column(data, "v(xdut.xshaper.v1)")
     _, first_stage_peak = peak(time, first_stage, 86e-6, 94e-6)
@@ -449,6 +454,7 @@ def mc_figures(folder):
     return {
         "hits_zero": rising_edges(time, disc, half, 5.5e-6, 10e-6),
         "hits_600": rising_edges(time, disc, half, 60e-6, 66e-6),
+        "held_600": rising_edges(time, held, half, 60e-6, MC_RESET_600),
         "held_half_mv": held_half * 1e3,
         "held_full_mv": held_full * 1e3,
         "compression_pct": compression_percent(held_full, held_half),
@@ -456,6 +462,26 @@ def mc_figures(folder):
         "threshold_step_e": 2 * MC_SEARCH[-1][1],
         "first_stage_rest_v": mean_between(time, first_stage, 83e-6, 85.9e-6),
         "first_stage_peak_v": first_stage_peak,
+    }
+
+
+# The stop-comparator bench: one 600 e- pulse at 10 us, held value read at the end of the run
+SHIFT_PULSE = 10e-6
+SHIFT_READ = 17.5e-6
+
+
+def stop_shift_figures(folder):
+    """Holds and discriminator hits on the one 600 e- pulse, and the held error against the shaper's peak."""
+    data = load(folder / "stop_shift.dat")
+    time = column(data, "time")
+    shaper, peak_out = column(data, "v(xdut.shaper)"), column(data, "v(peak)")
+    disc, held = column(data, "v(disc)"), column(data, "v(held)")
+    half = float(os.environ.get("SIGNOFF_VDD", "0") or 0) / 2 or disc.max() / 2
+    check_arming(time, disc, held, half)
+    return {
+        "hits_600": rising_edges(time, disc, half, SHIFT_PULSE, time[-1]),
+        "held_600": rising_edges(time, held, half, SHIFT_PULSE, time[-1]),
+        "held_error_600_mv": held_error(time, peak_out, shaper, SHIFT_PULSE, SHIFT_READ, SHIFT_READ) * 1e3,
     }
 
 

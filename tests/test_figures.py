@@ -496,6 +496,26 @@ def test_mc_figures_of_a_synthetic_sample(tmp_path, monkeypatch):
     assert found["first_stage_peak_v"] == pytest.approx(0.94, abs=1e-3)
 
 
+@pytest.mark.parametrize("holds", [0, 1, 2])
+def test_mc_figures_count_holds_on_the_600_pulse(tmp_path, monkeypatch, holds):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    time, disc, qset = synthetic_search(330.0)
+    disc = np.where((time > 61e-6) & (time < 63e-6), 1.62, disc)
+    held = np.zeros_like(time)
+    if holds:
+        held = np.where((time > 62e-6) & (time < 65.6e-6), 1.62, held)
+    if holds == 2:
+        held = np.where((time > 62.5e-6) & (time < 63e-6), 0.0, held)
+    # A hold after the read-out reset belongs to the next pulse and is not counted
+    disc = np.where((time > 70.5e-6) & (time < 72e-6), 1.62, disc)
+    held = np.where((time > 71e-6) & (time < 80e-6), 1.62, held)
+    peak = np.where((time > 72e-6) & (time < 80e-6), 0.55, np.where(time > 88e-6, 0.844, 0.25))
+    write_columns(tmp_path / "mc.dat", {"time": time, "v(xdut.shaper)": np.full_like(time, 0.25), "v(peak)": peak,
+                                         "v(disc)": disc, "v(held)": held, "v(xdut.xshaper.v1)": np.full_like(time, 0.44),
+                                         "v(qset)": qset})
+    assert figures.mc_figures(tmp_path)["held_600"] == holds
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_worst_difference_picks_the_largest_magnitude(sign):
     time = np.linspace(0, 10e-6, 1001)

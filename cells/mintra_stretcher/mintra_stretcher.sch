@@ -480,44 +480,167 @@ C {devices/lab_pin.sym} 2700 -420 0 0 {name=l122 lab=SEPARATE}
 C {devices/lab_pin.sym} 2740 -420 0 1 {name=l123 lab=VDD}
 T {S3: PEAK off MID while armed, on MID in
 track and hold, so MID follows PEAK in hold} 2580 -360 0 0 0.2 0.2 {}
-T {Stop comparator} 2840 -700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2860 -560 0 0 {name=MDT W=1.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {Stop comparator} 2920 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3080 -640 0 0 {name=MDT W=1.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 2860 -440 0 0 {name=MDS W=0.84 L=17 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 3060 -640 0 0 {name=l301 lab=X}
+C {devices/lab_pin.sym} 3100 -670 0 1 {name=l302 lab=VDD}
+C {devices/lab_pin.sym} 3100 -640 0 1 {name=l303 lab=VDD}
+N 3100 -610 3100 -600 {lab=DET}
+N 3100 -600 3100 -520 {lab=DET}
+T {MDT copies the X diode: its size and match
+matter little, because the sink below
+is sampled from its own current} 3140 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3080 -440 0 0 {name=MDS1 W=0.42 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N 2880 -530 2880 -500 {lab=DET}
-N 2880 -500 2880 -470 {lab=DET}
-N 2880 -500 2980 -500 {lab=DET}
-C {devices/lab_pin.sym} 2840 -560 0 0 {name=l124 lab=X}
-C {devices/lab_pin.sym} 2880 -590 0 1 {name=l125 lab=VDD}
-C {devices/lab_pin.sym} 2880 -560 0 1 {name=l126 lab=VDD}
-C {devices/lab_pin.sym} 2840 -440 0 0 {name=l127 lab=IB}
-C {devices/lab_pin.sym} 2880 -440 0 1 {name=l128 lab=VSS}
-C {devices/lab_pin.sym} 2880 -410 0 1 {name=l129 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -560 0 0 {name=MSOP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 3100 -440 0 1 {name=l304 lab=VSS}
+C {devices/lab_pin.sym} 3100 -410 0 1 {name=l305 lab=VSS}
+N 3060 -440 3060 -380 {lab=SG}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 -440 0 0 {name=MDS2 W=0.42 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -440 0 0 {name=MSON W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 3200 -440 0 1 {name=l306 lab=VSS}
+C {devices/lab_pin.sym} 3200 -410 0 1 {name=l307 lab=VSS}
+N 3160 -440 3160 -380 {lab=SG}
+C {sky130_fd_pr/nfet_01v8.sym} 3280 -440 0 0 {name=MDS3 W=0.42 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N 2980 -560 2980 -500 {lab=DET}
-N 2980 -500 2980 -440 {lab=DET}
-N 3020 -530 3020 -500 {lab=STOP}
-N 3020 -500 3020 -470 {lab=STOP}
-C {devices/lab_pin.sym} 3020 -500 0 1 {name=l130 lab=STOP}
-C {devices/lab_pin.sym} 3020 -590 0 1 {name=l131 lab=VDD}
-C {devices/lab_pin.sym} 3020 -560 0 1 {name=l132 lab=VDD}
-C {devices/lab_pin.sym} 3020 -440 0 1 {name=l133 lab=VSS}
-C {devices/lab_pin.sym} 3020 -410 0 1 {name=l134 lab=VSS}
-T {MDT copies the X diode 1.5:1 against a copy of the
-110 nA balance sink: STOP rises only once the amplifier
-sources 30 % of it, that is after the input has turned} 2840 -380 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3300 -440 0 1 {name=l308 lab=VSS}
+C {devices/lab_pin.sym} 3300 -410 0 1 {name=l309 lab=VSS}
+N 3260 -440 3260 -380 {lab=SG}
+N 3100 -470 3100 -520 {lab=DET}
+N 3200 -470 3200 -520 {lab=DET}
+N 2960 -520 3100 -520 {lab=DET}
+N 3100 -520 3200 -520 {lab=DET}
+N 3200 -520 3240 -520 {lab=DET}
+N 2960 -380 3060 -380 {lab=SG}
+N 3060 -380 3160 -380 {lab=SG}
+N 3160 -380 3260 -380 {lab=SG}
+C {devices/lab_wire.sym} 3140 -520 0 1 {name=l310 sig_type=std_logic lab=DET}
+C {devices/lab_wire.sym} 3120 -380 0 1 {name=l311 sig_type=std_logic lab=SG}
+T {sink units, nfet 0.42/16 um near 35 nA each, in moderate
+inversion so that SG settles slowly. In track all
+three sink what MDT gives; armed only two do, so
+STOP rises once X carries less than two thirds
+of its own current at rest} 3060 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3280 -540 0 0 {name=MDSE W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3260 -540 0 0 {name=l312 lab=ISOLATE_B}
+C {devices/lab_pin.sym} 3300 -540 0 1 {name=l313 lab=VSS}
+N 3240 -520 3240 -570 {lab=DET}
+N 3240 -570 3300 -570 {lab=DET}
+N 3300 -510 3300 -490 {lab=DS3}
+N 3300 -490 3300 -470 {lab=DS3}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -520 0 0 {name=MDSD W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3380 -520 0 0 {name=l314 lab=ISOLATE_B}
+C {devices/lab_pin.sym} 3420 -550 0 1 {name=l315 lab=VDD}
+C {devices/lab_pin.sym} 3420 -520 0 1 {name=l316 lab=VDD}
+N 3420 -490 3300 -490 {lab=DS3}
+C {devices/lab_wire.sym} 3360 -490 0 1 {name=l317 sig_type=std_logic lab=DS3}
+T {armed, MDS3 keeps its current from VDD,
+so its gate sees no channel-charge step} 3360 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 -480 0 0 {name=MDSB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 -410 0 0 {name=MDSW W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2920 -480 0 0 {name=l318 lab=BALANCE}
+C {devices/lab_pin.sym} 2960 -480 0 1 {name=l319 lab=VSS}
+C {devices/lab_pin.sym} 2920 -410 0 0 {name=l320 lab=ISOLATE_B}
+C {devices/lab_pin.sym} 2960 -410 0 1 {name=l321 lab=VSS}
+N 2960 -510 2960 -520 {lab=DET}
+N 2960 -450 2960 -440 {lab=DSW}
+C {devices/lab_wire.sym} 2960 -445 0 1 {name=l322 sig_type=std_logic lab=DSW}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2980 -300 0 0 {name=MCSG W=10 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 2960 -380 2960 -300 {lab=SG}
+C {devices/lab_pin.sym} 3000 -330 0 1 {name=l323 lab=VDD}
+C {devices/lab_pin.sym} 3000 -300 0 1 {name=l324 lab=VDD}
+C {devices/lab_pin.sym} 3000 -270 0 1 {name=l325 lab=VDD}
+T {MDSB and MDSW close the units' loop in track
+and hold SG when armed and in reset. MCSG, lvt
+10/10 um in inversion, adds 0.85 pF: SG settles in
+about 0.5 us, so a pulse's rise moves it little} 2760 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3700 -520 0 0 {name=MRN W=0.84 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 -640 0 0 {name=MRP W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 3840 -640 0 0 {name=MSOP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 3840 -520 0 0 {name=MSON W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 3980 -640 0 0 {name=MSBP W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 3980 -520 0 0 {name=MSBN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 3100 -600 3660 -600 {lab=DET}
+N 3660 -600 3660 -520 {lab=DET}
+N 3660 -520 3680 -520 {lab=DET}
+C {devices/lab_pin.sym} 3680 -640 0 0 {name=l326 lab=PB}
+C {devices/lab_pin.sym} 3720 -670 0 1 {name=l327 lab=VDD}
+C {devices/lab_pin.sym} 3720 -640 0 1 {name=l328 lab=VDD}
+C {devices/lab_pin.sym} 3720 -520 0 1 {name=l329 lab=VSS}
+C {devices/lab_pin.sym} 3720 -490 0 1 {name=l330 lab=VSS}
+N 3720 -610 3720 -580 {lab=SA}
+N 3720 -580 3720 -550 {lab=SA}
+N 3720 -580 3800 -580 {lab=SA}
+N 3800 -640 3800 -580 {lab=SA}
+N 3800 -580 3800 -520 {lab=SA}
+N 3800 -640 3820 -640 {lab=SA}
+N 3800 -520 3820 -520 {lab=SA}
+C {devices/lab_wire.sym} 3760 -580 0 1 {name=l331 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 3860 -670 0 1 {name=l332 lab=VDD}
+C {devices/lab_pin.sym} 3860 -640 0 1 {name=l333 lab=VDD}
+C {devices/lab_pin.sym} 3860 -520 0 1 {name=l334 lab=VSS}
+C {devices/lab_pin.sym} 3860 -490 0 1 {name=l335 lab=VSS}
+N 3860 -610 3860 -580 {lab=SB}
+N 3860 -580 3860 -550 {lab=SB}
+N 3860 -580 3940 -580 {lab=SB}
+N 3940 -640 3940 -580 {lab=SB}
+N 3940 -580 3940 -520 {lab=SB}
+N 3940 -640 3960 -640 {lab=SB}
+N 3940 -520 3960 -520 {lab=SB}
+C {devices/lab_wire.sym} 3900 -580 0 1 {name=l336 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 4000 -670 0 1 {name=l337 lab=VDD}
+C {devices/lab_pin.sym} 4000 -640 0 1 {name=l338 lab=VDD}
+C {devices/lab_pin.sym} 4000 -520 0 1 {name=l339 lab=VSS}
+C {devices/lab_pin.sym} 4000 -490 0 1 {name=l340 lab=VSS}
+N 4000 -610 4000 -580 {lab=STOP}
+N 4000 -580 4000 -550 {lab=STOP}
+N 4000 -580 4060 -580 {lab=STOP}
+C {devices/lab_pin.sym} 4060 -580 0 1 {name=l341 lab=STOP}
+T {MRN, lvt 0.84/0.5 um against MRP's 0.12 uA, reads DET
+high down to about 0.3 V: DET sits at SG in track,
+so STOP rests low there and at arming. Two minimum
+inverters give STOP clean edges} 3660 -440 0 0 0.2 0.2 {}
 T {Bias from IB} -240 200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -180 520 0 0 {name=MB0 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -596,4 +719,3 @@ C {devices/lab_pin.sym} 1880 -390 0 1 {name=l176 lab=QM}
 C {devices/lab_pin.sym} 2000 -390 0 1 {name=l177 lab=RS}
 C {devices/lab_pin.sym} 2000 -480 0 1 {name=l178 lab=MID}
 C {devices/lab_pin.sym} 2440 -530 0 1 {name=l179 lab=DG}
-C {devices/lab_pin.sym} 2880 -500 0 0 {name=l180 lab=DET}
