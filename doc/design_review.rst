@@ -109,3 +109,179 @@ Second review of the plan
        every supply. Rd's reference stays on the replica.
      - mc bench (compression_pct, and the rows first_stage_top and first_stage_rest
        of the project's configuration) at 1.62 V at tt, ss_cold and ff_hot
+   * - S2
+     - A threshold taken from the shaper level when DISC rises leaves out the
+       baseline holder's offset and is shrunk by the discriminator's delay.
+     - serious
+     - The mc bench bisects, in the same mismatch sample, the detector charge at
+       which DISC fires. The figure therefore carries every offset, the gain and
+       the delay.
+     - mc bench (threshold_e, row threshold_sigma)
+   * - S3
+     - With only SCK, SDI and SDO, nothing tells the chain when to capture the hit
+       count or apply the settings, so a read can clear inj_cycles.
+     - serious
+     - The configuration register is not built yet: this version takes its
+       settings from parallel pins. The register will have a LOAD pin whose
+       rising edge copies the hit count into the chain and whose falling edge
+       applies the shifted settings, shifted most significant bit first.
+     - listed in signoff/pending until the register exists
+
+Review of the first circuit and of the revised plan
+---------------------------------------------------
+
+The first circuit of the whole channel was read as netlists and waveforms and rerun
+bench by bench (C1 to C8), and the plan revised for it was read once more (P1 to P7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - In track PEAK rested 37 mV below the shaper's baseline, so at arming the
+       charge path first closed that gap, its current fell and the stop detector
+       declared the peak early: a 600 e- pulse was held 33 mV below the baseline at
+       ff_hot and 6.7% high at tt.
+     - serious
+     - The stretcher is split into an analog core and its phase logic. Track is a
+       class-A unity-gain buffer on the hold node. In armed the hold node is charged
+       through a diode-connected device from a one-way PMOS mirror, and the stop flag
+       rises only once the shaper has fallen below the hold node.
+     - sim bench at every corner: rows track_error (at most 1 mV) and
+       held_error_600 (at most 0.5 mV) of the project's configuration
+   * - C2
+     - The reset shorted PEAK, the T-switch's middle node and the hold node to VSS
+       instead of discharging the hold capacitor with a constant current.
+     - serious
+     - A mirrored 2 uA sink discharges the hold node on reset. The benches assert the
+       power-up reset from time zero for 5 us and read-out resets for 2 us.
+     - sim, inl, mc and readback benches at every corner
+   * - C3
+     - Test mode read back 22%, 108% and no value at the three corners: entering test
+       mode dipped the shaper by 43 mV, a burst started with no stretcher reset, the
+       full-scale ramp return drove the shaper to VSS, and Cramp was one plate.
+     - serious
+     - Cramp is 40 units of Cinj's own size. The sequencer starts a burst with a
+       stretcher reset and injects only once DISC is low and 15 us have passed. The
+       return is current-limited so that the shaper stays above VSS. The test buffer
+       keeps its input parked until it has settled after TEN.
+     - readback bench at every corner (rows readback, entry_charge and
+       return_above_vss); logic bench
+   * - C4
+     - The input device's source was on VDD, so 1 mV on VDD moved the shaper by
+       about 2,370 e-.
+     - serious
+     - The input device and its replica sit on their own pin VDDPA, in their own
+       n-well.
+     - psrr bench at every corner (row psrr_vdd, at most 25 e- per mV; VDDPA's
+       figure is printed)
+   * - C5
+     - ENC left 11% margin at ss_cold, with the first shaper stage the largest share
+       and the input device only the sixth.
+     - serious
+     - The shaper is rebuilt around an active CR stage (Cd of 75 Cf, small enough
+       that the preamplifier settles in 0.1 us) with a low-noise first stage, the
+       preamplifier's gate lines are filtered, the ramp node rests on a weak hold,
+       and the bias reference feeding the injector is filtered.
+     - enc bench at every corner, printing each share; the crossings table
+   * - C6
+     - The loops bench found the stretcher's latches armed and in hold at its
+       operating point, and at ss_cold the preamplifier's operating point was
+       spurious; a corner took 170 to 360 s.
+     - serious
+     - Each loop runs in a fixture of its own cell with the bias block, the logic
+       state of its phase set by sources and its real load, one ngspice session a
+       fixture. The stretcher is measured in track, armed with 25 nA and 2 uA drawn
+       from the hold node, and hold with the 1 pF ADC load.
+     - loops bench at every corner (rows csa_phase_margin and loop_stability)
+   * - C7
+     - The schematics held no wire: every device stood alone and nets joined by
+       labels.
+     - serious
+     - The cells that changed are drawn with wires inside each group and labels only
+       for nets that leave it, with the reason for each size beside the device.
+     - read at the next review
+   * - C8
+     - The mismatch bench's staircase stepped by 50 e-, which added about 14 e- of
+       quantisation to a 37 e- sigma, and each step sat on 6.7% of the one before.
+     - minor
+     - Six trials 8 us apart step the charge down after a hit and up after a miss,
+       halving each time, so the firing charge is found within 6.25 e- in the same
+       transient.
+     - mc bench (threshold_e, threshold_step_e; row threshold_sigma)
+   * - P1
+     - With the well on VDD the input device's body effect moves IN by about 0.3 of
+       each millivolt on VDD.
+     - serious
+     - The input device and its replica share an n-well tied to VDDPA.
+     - psrr bench (VDD's figure at every corner)
+   * - P2
+     - With VDDPA 50 mV above VDD at 1.62 V the preamplifier output comes near its
+       cascoded load's ceiling after the bench's largest summed charge.
+     - serious
+     - The sim bench prints the preamplifier output's headroom to the level where the
+       load cascode leaves saturation.
+     - sim bench at 1.62 V with VDDPA 50 mV above (rows csa_headroom,
+       vddpa_apart_swing and vddpa_apart_fires)
+   * - P3
+     - A tester that raises TEST_EN and START in consecutive cycles gets the entry
+       step on top of the first injection.
+     - serious
+     - The first injection waits 15 us after START, which the sequencer accepts only
+       in test mode, and the entry moves the ramp by a few microvolts.
+     - readback bench, which raises START four cycles after TEST_EN and prints the
+       entry charge (row entry_charge, at most 20 e-)
+   * - P4
+     - In armed the one-way source carries nothing at rest, so a plain AC run reads
+       a loop decades too slow.
+     - serious
+     - The armed fixtures draw 25 nA and 2 uA from the hold node.
+     - loops bench (stretcher_armed_600 and stretcher_armed_full)
+   * - P5
+     - An AC-coupled gain leg in the first shaper stage makes every pulse bipolar.
+     - serious
+     - No stage of the shaper is AC-coupled apart from the CR network itself.
+     - sim and mc benches (baseline, first-stage rows)
+   * - P6
+     - The CPU budget and the noise column did not add up, and the feedback MOS's
+       .noise falls short of 4kT gds at its operating point.
+     - minor
+     - The enc bench reads gds at the operating point and adds the missing noise as
+       a resistor behind a blocking capacitor at IN, printing both shares.
+     - enc bench (enc_feedback_model_e, enc_feedback_e); CI prints each bench's time
+       against its budget
+   * - P7
+     - With 44 ramp units the charge is 555 e- per 20 nA, not 600.
+     - minor
+     - Cramp is 40 units, and the tester's formula is ICAL = Q x 41 / T.
+     - readback bench
+
+Findings after the sign-off runs
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In 3 of 80 samples at 1.62 V the stop comparator's copies rested past its
+       threshold: a 600 e- pulse fired and was never held.
+     - serious
+     - The comparator samples its own track current and trips at two thirds of it.
+     - mc (holds_600), stop_shift (holds_600_shifted)
+   * - S2
+     - The README gave no pin levels, VDDPA's sensitivity, wake-up time, PEAK's
+       read time, event-rate limit, or ICAL's settling.
+     - minor
+     - Pins table and operating notes added.
+     - read at the next review

@@ -27,6 +27,52 @@ channel is meant to be placed 32 times on a die.
                                                       [mux + test buffer] --> TOUT       |
 ```
 
+## Pins
+
+| Pin | Kind | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VDDPA | supply | The preamplifier's input supply. Filter it on the board apart from VDD, from the same rail, and keep it within 50 mV of VDD. Ripple on it reaches the shaper at 2,035 to 2,294 e- per mV (psrr bench, worst from 1 kHz to 10 MHz, at the three corners), so a VDDPA tied to the shared VDD turns logic noise into hits. |
+| IN | analog in | Detector anode. The benches use 150 fF with 1 pA of leakage. |
+| VBL | analog in | Baseline reference, 0.25 V. The shaper swings 546 to 764 mV above it at full scale (sim bench, three corners), so a VBL near mid-supply clips full scale at 1.62 V. |
+| VTH | analog in | Threshold, VBL plus the threshold charge times the gain: 7.2 mV above VBL for 300 e- at about 24 uV per electron (tt), as the benches set it. |
+| ICAL | analog in | Test current, forced by the tester (test mode). |
+| RST | digital in | Read-out reset of the stretcher. |
+| CLK, RST_N, TEST_EN, START | digital in | Sequencer clock (10 MHz), reset, test mode and burst request. |
+| INJ_CYCLES0..3, BURST0..3, LOWRANGE_IN, SEL_IN | digital in | Test-mode settings (see Test mode). |
+| DISC | digital out | Discriminator flag. |
+| HELD | digital out | The stretcher holds a peak. |
+| PEAK | analog out | Held peak for the ADC, which may load it with 1 pF. |
+| TOUT | analog out | Test pin, the shaper or PEAK, into 20 pF. |
+| BUSY, HITS0..7 | digital out | A burst is running; hits counted in the last burst. |
+
+## Operating the channel
+
+After power-up the preamplifier output starts near VDD, and its only DC path is
+the discharge MOS, which sinks a few pA. The channel therefore needs milliseconds
+after power-up, with RST held, before its baseline settles and it can be used. The
+reference start-up row below covers the bias reference alone.
+
+DISC arms the stretcher, which follows the pulse to its peak and raises HELD once
+the peak has passed. While it is armed, PEAK stays at its track level, so sampling
+PEAK on HELD's rising edge reads the wrong level. In the sim bench at tt, ss_cold and
+ff_hot (drawn core, 100 ns time steps) HELD rose 2.3 to 4.6 us after the charge, and
+PEAK came within 1 mV of the held value 0.2 to 0.9 us after HELD. Sample PEAK at least 2 us after HELD rises, as the
+benches do (they read it 7 to 9 us after the charge), then assert RST (the benches
+hold it for 2 us). After RST falls the stretcher tracks again, and its stop comparator
+samples the X current at rest anew. Allow 3 us after RST falls before the next pulse
+can be held (the sample settled within 1 mV 3 to 4 us after the power-up reset, one
+600 e- pulse on the schematic at the three corners).
+
+The discharge MOS also sets the event rate. Its saturation current is 5.6 pA at
+tt, 6.6 pA at ss_cold and 4.2 pA at ff_hot by design, and the detector's leakage
+plus the average signal current must stay below it, or the preamplifier output
+walks to its rail and the held values fall to zero. With 1 pA of leakage that
+allows about 3.2 pA of signal at ff_hot, which is about 700 full-scale (27,000 e-)
+events per second, and proportionally more for smaller charges. A large charge
+leaves the preamplifier output raised for about a millisecond, so a small pulse
+that follows large ones within that time is held low.
+
 ## Results
 
 These figures come from `signoff run signoff/mintra.toml` and `signoff run
@@ -68,7 +114,7 @@ corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot
 | Routed sequencer, routing and antenna violations | 0 | 0 | | | | met |
 
 The stretcher core signs off on its own (`SIGNOFF PASS`): zero DRC errors in KLayout's and
-Magic's rules, an LVS match and its droop row. Its layout, 65 by 65 um, is in
+Magic's rules, an LVS match and its droop row. Its layout, 65 by 87 um, is in
 doc/stretcher_layout.png.
 
 Two rows stand open in `signoff/pending` with their figures and reasons, together with
@@ -131,8 +177,10 @@ own size, which keeps the MIM corner out of Q.
 | ramp return with the stretcher in reset | 23 us |
 | wait before the next injection, after the reset is released | 15 us |
 
-Change ICAL only between the end of a return and the next injection, and give it a few
-microseconds to settle. HITS holds the count and BUSY stays high until the burst is over.
+Change ICAL only between the end of a return and the next injection. A small ICAL
+forced from zero charges the pin and the injector's mirror at its own current and does
+not settle within the 15 us wait, and the first injection then carries almost no charge.
+Force ICAL well before START, or step it down from a larger current. HITS holds the count and BUSY stays high until the burst is over.
 
 `signoff` judges the project against the locked limits in `signoff/mintra.limits.toml`.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
