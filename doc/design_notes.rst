@@ -409,7 +409,9 @@ Stop comparator rested past its threshold
    0.3 to 0.5 us later than before, because STOP now needs DET to fall to about
    0.3 V. With the drawn core the stop_shift bench holds with the devices moved,
    and the held error at 600 e- is 0.35, 0.47 and 1.20 mV at tt, ss_cold and
-   ff_hot (sim bench), against 0.56, 0.27 and 1.56 mV before.
+   ff_hot (sim bench), against 0.56, 0.27 and 1.56 mV before. Every 600 e- pulse is
+   held once in 80 mismatch samples at 1.62 V on the drawn core (mc bench with
+   signoff sim: 40 at ss_cold, 30 at tt and 10 at ff_hot).
 
 Spike on IN at reset
    The input and feedback switches overlapped and put 190 mV on IN. SAMPLE and
