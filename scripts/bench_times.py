@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Seconds of one thread a run may take, by bench
 BUDGET = {"enc": 20, "startup": 20, "power": 20, "droop": 20, "psrr": 20, "loops": 60, "sim": 30, "inl": 60,
-          "readback": 120, "mc": 45, "model": 120, "logic": 30, "flow": 300}
+          "readback": 120, "burst": 60, "mc": 45, "model": 120, "logic": 30, "flow": 300}
 
 
 def run_seconds(folder):
