@@ -426,8 +426,9 @@ Return drove the shaper to VSS
    A switch returned the ramp of a 27,000 e- injection within about 1 us, which put
    the whole charge back into IN at once, and the shaper sat at VSS for about 5 us.
    During RET the ramp now follows a source follower whose supply is limited to its
-   sink's current plus ICAL/120 and about 3 nA, so a full-scale charge returns at
-   about 10 nA in 18 to 22 us, and a small charge settles on the follower's own gm in
+   sink's current plus about 3 nA and ICAL/240 for each return unit (two at the
+   readback bench's 200 ns window), so a full-scale charge returns at about 10 nA
+   in 18 to 22 us, and a small charge settles on the follower's own gm in
    a few microseconds. The shaper's lowest level in a return is 0.124 V at ff_hot,
    0.141 V at tt and 0.161 V at ss_cold (readback bench).
 
@@ -448,6 +449,50 @@ Kick at the end of the return
    into the ramp when RET fell, a 3 mV step that a 600 e- threshold could see. Both
    are now 0.42 um by 1 um in weak inversion, and the follower's gate falls only to
    VREF, so the step is 0.2 to 0.3 mV.
+
+Long windows did not return
+   With the return current at ICAL/120 and RET fixed at 23 us, a window T needed
+   about 120 T to return, so any window longer than about two cycles left a residue
+   after each return. Over a burst the ramp's rest walked down until the steering
+   pair lost headroom. In 16 injections of 27,000 e- at INJ_CYCLES 0 (burst bench)
+   the 16th read 0.74 of ICAL T / 41 at ss_cold, 0.82 at tt and 0.93 at ff_hot, and
+   at ss_cold the rest fell from 0.62 V to 0.20 V. The readback bench runs two
+   cycles and three injections, so it did not show this.
+
+   The sequencer now sets one return unit for each cycle of the window (RET_UNITS,
+   two on the low range, which puts an eighth of the charge on the ramp), and each
+   unit sinks about ICAL/240 from PR. A full-scale charge then returns at about
+   10 nA within the same 23 us at every window, as it did at two cycles, and the
+   shaper's lowest level in a return does not change. Lengthening RET with the
+   window would have kept the old current but made a burst of 16 injections of
+   16 cycles last about 4 ms instead of 0.78 ms, and its bench five times as long.
+
+   The sweep below ran the burst bench on the schematics at ss_cold with BURST 16
+   at full scale, except at one cycle, where the 1 uA top of ICAL's range gives
+   15,200 e- (``python3 scripts/burst.py --corner ss --cycles N --ical I``). Each
+   entry gives the worst of the 16 injections against ICAL T / 41 and the lowest
+   rest before an injection. The burst is BUSY's length from START.
+
+   ==========  ========  ===============  ===============  ========
+   INJ_CYCLES  ICAL      Before           Now              Burst
+   ==========  ========  ===============  ===============  ========
+   1           1,000 nA  not run          2.9%, 0.618 V    753 us
+   2           887 nA    1.4%, 0.614 V    1.5%, 0.614 V    754 us
+   3           591 nA    not run          1.2%, 0.617 V    756 us
+   4           443 nA    1.9%, 0.338 V    1.2%, 0.614 V    757 us
+   5           355 nA    not run          1.2%, 0.616 V    759 us
+   8           222 nA    16.8%, 0.220 V   1.2%, 0.617 V    764 us
+   15          118 nA    not run          1.2%, 0.617 V    775 us
+   0 (16)      111 nA    26.1%, 0.200 V   1.2%, 0.618 V    777 us
+   0, low      887 nA    not run          2.9%, 0.615 V    777 us
+   ==========  ========  ===============  ===============  ========
+
+   At one cycle and on the low range the first injection already reads 2.9% low,
+   from the mirror, and the last reads the same. With INJ_CYCLES 0 the burst bench
+   now reads 0.73% at tt, 1.17% at ss_cold and 0.83% at ff_hot (row
+   burst_readback), and the readback bench 1.77%, 2.14% and 1.79%, with the entry
+   charge at 4.6, 4.9 and 3.7 e- and the shaper's lowest level in a return at
+   0.169, 0.184 and 0.153 V, as before the change (schematics).
 
 Test buffer
 -----------

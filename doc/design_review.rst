@@ -131,7 +131,8 @@ Review of the first circuit and of the revised plan
 ---------------------------------------------------
 
 The first circuit of the whole channel was read as netlists and waveforms and rerun
-bench by bench (C1 to C8), and the plan revised for it was read once more (P1 to P7).
+bench by bench (C1 to C8, and C9 from a later burst run), and the plan revised for it
+was read once more (P1 to P7).
 
 .. list-table::
    :header-rows: 1
@@ -214,6 +215,12 @@ bench by bench (C1 to C8), and the plan revised for it was read once more (P1 to
        halving each time, so the firing charge is found within 6.25 e- in the same
        transient.
      - mc bench (threshold_e, threshold_step_e; row threshold_sigma)
+   * - C9
+     - Sixteen full-scale injections at INJ_CYCLES 0 read 26% low at ss_cold, since
+       an ICAL/120 return outlasts RET.
+     - serious
+     - The sequencer sets one return unit, about ICAL/240, per window cycle.
+     - burst bench, row burst_readback
    * - P1
      - With the well on VDD the input device's body effect moves IN by about 0.3 of
        each millivolt on VDD.

@@ -19,6 +19,7 @@ export FAST_LIB_FILES = $(STDCELL_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.55
 
-# Repair hold with some margin beyond the derate
-export HOLD_SLACK_MARGIN  = 0.2
+# Repair hold with some margin beyond the derate. At 0.2 ns the fast corner's hold repair
+# reached the resizer's buffer limit once the return-unit outputs were added.
+export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.5

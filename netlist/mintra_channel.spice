@@ -21,13 +21,15 @@ xstretcher_ctl VDD VSS DISC STRETCH_RST S_STOP S_CHARGE S_ISOLATE S_SAMPLE S_FOL
 xcpeak PEAK VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 
 * Test mode: injection, mux and test buffer
-xinject VDD VSS IB_INJ ICAL STEER LOWRANGE RET TEN IN mintra_inject
+xinject VDD VSS IB_INJ ICAL STEER LOWRANGE RET TEN IN RET_UNITS0 RET_UNITS1 RET_UNITS2 RET_UNITS3 RET_UNITS4
++ mintra_inject
 xtestbuf VDD VSS IB_TB SHAPER PEAK SEL TEN TOUT mintra_testbuf
 
 * Sequencer and its kit cells
 xsequencer VDD VSS CLK RST_N TEST_EN START DISC
 + INJ_CYCLES0 INJ_CYCLES1 INJ_CYCLES2 INJ_CYCLES3 BURST0 BURST1 BURST2 BURST3 LOWRANGE_IN SEL_IN
-+ STEER RET SRST LOWRANGE SEL BUSY HITS0 HITS1 HITS2 HITS3 HITS4 HITS5 HITS6 HITS7 mintra_sequencer_io vdd={vdd}
++ STEER RET SRST LOWRANGE SEL BUSY HITS0 HITS1 HITS2 HITS3 HITS4 HITS5 HITS6 HITS7
++ RET_UNITS0 RET_UNITS1 RET_UNITS2 RET_UNITS3 RET_UNITS4 mintra_sequencer_io vdd={vdd}
 xreset_or SRST RST VSS VSS VDD VDD STRETCH_RST sky130_fd_sc_hd__or2_1
 xtest_buffer TEST_EN VSS VSS VDD VDD TEN sky130_fd_sc_hd__buf_2
 

@@ -7,7 +7,8 @@
 .subckt mintra_sequencer_io VDD VSS CLK RST_N TEST_EN START DISC
 + INJ_CYCLES0 INJ_CYCLES1 INJ_CYCLES2 INJ_CYCLES3 BURST0 BURST1 BURST2 BURST3
 + LOWRANGE_IN SEL_IN STEER RET SRST LOWRANGE SEL BUSY
-+ HITS0 HITS1 HITS2 HITS3 HITS4 HITS5 HITS6 HITS7 vdd=1.8
++ HITS0 HITS1 HITS2 HITS3 HITS4 HITS5 HITS6 HITS7
++ RET_UNITS0 RET_UNITS1 RET_UNITS2 RET_UNITS3 RET_UNITS4 vdd=1.8
 
 * Drive the analog switches low through kit buffers
 xbuf_steer VSS VSS VSS VDD VDD STEER sky130_fd_sc_hd__buf_2
@@ -15,6 +16,11 @@ xbuf_ret VSS VSS VSS VDD VDD RET sky130_fd_sc_hd__buf_2
 xbuf_srst VSS VSS VSS VDD VDD SRST sky130_fd_sc_hd__buf_2
 xbuf_lowrange VSS VSS VSS VDD VDD LOWRANGE sky130_fd_sc_hd__buf_2
 xbuf_sel VSS VSS VSS VDD VDD SEL sky130_fd_sc_hd__buf_2
+xbuf_units0 VSS VSS VSS VDD VDD RET_UNITS0 sky130_fd_sc_hd__buf_1
+xbuf_units1 VSS VSS VSS VDD VDD RET_UNITS1 sky130_fd_sc_hd__buf_1
+xbuf_units2 VSS VSS VSS VDD VDD RET_UNITS2 sky130_fd_sc_hd__buf_1
+xbuf_units3 VSS VSS VSS VDD VDD RET_UNITS3 sky130_fd_sc_hd__buf_1
+xbuf_units4 VSS VSS VSS VDD VDD RET_UNITS4 sky130_fd_sc_hd__buf_1
 
 * Hold the flags and the hit count low
 rbusy BUSY VSS 100

@@ -18,7 +18,8 @@ module mintra_sequencer (
     output logic       LOWRANGE,
     output logic       SEL,
     output logic       BUSY,
-    output logic [7:0] HITS
+    output logic [7:0] HITS,
+    output logic [4:0] RET_UNITS
 );
 
     localparam int RESET_CYCLES  = 10;
@@ -203,7 +204,7 @@ module mintra_sequencer (
         end
     end
 
-    // Register the state and every output
+    // Register the state and the other outputs
     always_ff @(posedge CLK or negedge core_reset_n)
         if (!core_reset_n) begin
             state         <= IDLE;
@@ -230,5 +231,12 @@ module mintra_sequencer (
             BUSY          <= (state_next != IDLE);
             HITS          <= hits_next;
         end
+
+    // Set one return unit for each cycle of the window during a burst, so that a full-scale
+    // charge returns within RET at every window. The low range puts an eighth of the charge on
+    // the ramp, and two units return it. Every input here is a register that holds through a
+    // burst, so the units get no flops of their own: the flow's hold repair at the fast corner
+    // is close to its buffer limit.
+    assign RET_UNITS = BUSY ? (LOWRANGE ? 5'd2 : inject_length) : 5'd0;
 
 endmodule

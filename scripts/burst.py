@@ -135,7 +135,7 @@ def kit_cells(lines, netlist_text, library_text):
     return found
 
 
-def deck(cycles, count, ical, header, netlist, folder):
+def deck(cycles, count, ical, header, netlist, folder, lowrange=False):
     used_ports, subcircuit = fixture(CHANNEL.read_text())
     cosim = run_bench.link_cosim(list(run_bench.inline(COSIM)), folder)
     pdk_root = os.environ.get("PDK_ROOT")
@@ -148,7 +148,7 @@ def deck(cycles, count, ical, header, netlist, folder):
     stop = START_AT + burst_length(cycles, count) + 3e-6
     bits = {f"inj_cycles{bit}": (cycles >> bit) & 1 for bit in range(4)}
     bits |= {f"burst{bit}": (count >> bit) & 1 for bit in range(4)}
-    bits |= {"lowrange_in": 0, "sel_in": 0}
+    bits |= {"lowrange_in": int(lowrange), "sel_in": 0}
 
     lines = ["MINTRA injected charge over a burst", f".include {header}", f".include {netlist}", *cells, *cosim,
              *subcircuit, "",
@@ -223,7 +223,7 @@ def charge_errors(charges, expected):
     return [(charge / expected - 1) * 100 for charge in charges]
 
 
-def burst_figures(folder, cycles, count, ical, vdd):
+def burst_figures(folder, cycles, count, ical, vdd, lowrange=False):
     data = figures.load(folder / "burst.dat")
     time = figures.column(data, "time")
     current, busy = figures.column(data, "vin#branch"), figures.column(data, "v(busy)")
@@ -244,8 +244,8 @@ def burst_figures(folder, cycles, count, ical, vdd):
     if len(busy_pulses) != 1:
         raise MeasureError(f"BUSY rose {len(busy_pulses)} times, not once")
 
-    # Judge each injection against ICAL T / (N + 1)
-    expected = ical * window / (RAMP_UNITS + 1)
+    # Judge each injection against ICAL T / (N + 1), an eighth of it on the low range
+    expected = ical * window / (RAMP_UNITS + 1) / (8 if lowrange else 1)
     charges = injection_charges(time, current, injections, returns)
     errors = charge_errors(charges, expected)
     rests = [figures.value_at(time, ramp, begin - 0.1e-6) for begin, _ in injections]
@@ -285,6 +285,7 @@ def main():
     parser.add_argument("--cycles", type=int, default=0, help="INJ_CYCLES, 0 meaning 16")
     parser.add_argument("--burst", type=int, default=0, help="BURST, 0 meaning 16")
     parser.add_argument("--ical", type=float, help="ICAL in A (default: 27,000 e- over the window)")
+    parser.add_argument("--lowrange", action="store_true", help="LOWRANGE_IN high")
     parser.add_argument("--corner", help="tt, ss or ff, to run outside sign-off in --folder")
     parser.add_argument("--folder", help="run folder outside sign-off")
     parser.add_argument("--timeout", type=float, default=900)
@@ -306,9 +307,10 @@ def main():
             vdd = float(os.environ["SIGNOFF_VDD"])
         (folder / ".spiceinit").write_text("set ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
         (folder / "burst.dat").unlink(missing_ok=True)
-        (folder / "burst.sp").write_text(deck(args.cycles, args.burst, ical, header, netlist, folder))
+        (folder / "burst.sp").write_text(deck(args.cycles, args.burst, ical, header, netlist, folder, args.lowrange))
 
-        print(f"burst: INJ_CYCLES {args.cycles}, BURST {args.burst}, ICAL {ical * 1e9:.1f} nA, in {folder}", flush=True)
+        print(f"burst: INJ_CYCLES {args.cycles}, BURST {args.burst}, ICAL {ical * 1e9:.1f} nA"
+              f"{', low range' if args.lowrange else ''}, in {folder}", flush=True)
         started = time.monotonic()
         try:
             done = subprocess.run(["ngspice", "-b", "burst.sp"], cwd=folder, capture_output=True, text=True,
@@ -322,7 +324,7 @@ def main():
             raise MeasureError(f"ngspice exited with {done.returncode}; see {folder / 'burst.log'}")
         loops.check_log(done.stdout + done.stderr)
         print(f"burst: ngspice took {time.monotonic() - started:.1f} s", flush=True)
-        found = burst_figures(folder, args.cycles, args.burst, ical, vdd)
+        found = burst_figures(folder, args.cycles, args.burst, ical, vdd, args.lowrange)
     except (MeasureError, run_bench.BenchError, loops.LoopError) as error:
         print(f"burst: {error}", file=sys.stderr)
         sys.exit(1)

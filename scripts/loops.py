@@ -73,7 +73,8 @@ FIXTURES = {
                         "rshaper shaper_source shaper 10k", "vpeak peak_source 0 0.25", "rpeak peak_source peak 10k",
                         "ctout tout 0 20p")),
     "inject": Fixture("mintra_inject", {"VDD": "vdd", "VSS": "0", "IB": "ib_inj", "ICAL": "ical", "STEER": "0",
-                                        "LOWRANGE": "0", "RET": "0", "TEN": "ten", "OUT": "in"},
+                                        "LOWRANGE": "0", "RET": "0", "TEN": "ten", "OUT": "in", "RU1": "0",
+                                        "RU2": "0", "RU4": "0", "RU8": "0", "RU16": "0"},
                       (*bias_lines({"IB_INJ"}, test_mode=True), "vtester tester 0 {vdd}", "iical tester ical 100n",
                        "cin in 0 0.2p", "vin in 0 0.9")),
 }

@@ -77,6 +77,12 @@ def test_worst_injection_in_either_order(tmp_path, ratios, worst, injection):
     assert found["worst_injection"] == injection
 
 
+def test_low_range_expects_an_eighth(tmp_path):
+    synthetic_burst(tmp_path, [1.0] * 16, ical=886e-9 / 8)
+    assert burst.burst_figures(tmp_path, 0, 0, 886e-9, VDD, lowrange=True)["error_pct"] == pytest.approx(0, abs=0.05)
+    assert burst.burst_figures(tmp_path, 0, 0, 886e-9, VDD)["error_pct"] == pytest.approx(87.5, abs=0.05)
+
+
 def test_return_current_stays_out_of_the_charge(tmp_path):
     expected = synthetic_burst(tmp_path, [1.0, 1.0], cycles=8, ical=221.6e-9)
     data = figures.load(tmp_path / "burst.dat")

@@ -17,7 +17,8 @@ Vtester tester 0 {supply}
 Ical tester ical dc 20n
 
 * control: STEER and RET toggle at 0.3 us in normal mode, TEN rises at 1 us,
-* STEER for 200 ns at 10 us, RET for 23 us from 18.2 us, TEN falls at 50 us
+* STEER for 200 ns at 10 us, RET for 23 us from 18.2 us, TEN falls at 50 us.
+* RU2 follows TEN, as the sequencer sets the two return units of this window.
 .param tr=2n lowr=0
 Vten tensrc 0 pwl(0 0 1u 0 {1u+tr} {supply} 50u {supply} {50u+tr} 0)
 Vret retsrc 0 pwl(0 0 0.3u 0 {0.3u+tr} {supply} 0.5u {supply} {0.5u+tr} 0
@@ -29,9 +30,10 @@ Rten tensrc ten 100
 Rret retsrc ret 100
 Rsteer steersrc steer 100
 Rlow lowsrc lowrange 100
+Rru tensrc ru2 100
 
 * device under test, OUT into the preamplifier's virtual ground
-Xdut vdd 0 ib ical steer lowrange ret ten out mintra_inject
+Xdut vdd 0 ib ical steer lowrange ret ten out 0 ru2 0 0 0 mintra_inject
 Rvg out vg 10
 Vvg vg 0 0.9
 

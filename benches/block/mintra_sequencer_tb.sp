@@ -51,7 +51,8 @@ rsel low_src sel_in 100
 xseq vdd vss clk rst_n test_en start disc inj0 inj1 inj2 inj3
 + burst0 burst1 burst2 burst3 lowrange_in sel_in
 + steer ret srst lowrange sel busy
-+ hits0 hits1 hits2 hits3 hits4 hits5 hits6 hits7 mintra_sequencer_io vdd={vdd}
++ hits0 hits1 hits2 hits3 hits4 hits5 hits6 hits7
++ units0 units1 units2 units3 units4 mintra_sequencer_io vdd={vdd}
 
 * Switch gates and routing of the analog blocks
 csteer steer 0 20f

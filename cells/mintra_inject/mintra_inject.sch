@@ -4,10 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {mintra_inject: calibration charge injector} -400 -1100 0 0 0.5 0.5 {}
+T {mintra_inject: calibration charge injector} -400 -1130 0 0 0.5 0.5 {}
 T {ICAL is mirrored 1:1 (or 1:8 with LOWRANGE) and steered onto RAMP for the STEER window.
 Between windows the current goes to DUMP, a follower at the ramp's level. During RET a follower
-with a limited supply and a matched sink returns RAMP to X, the level of its replica.} -400 -1060 0 0 0.3 0.3 {}
+with a limited supply and a matched sink returns RAMP to X, the level of its replica. The supply
+grows with the return units that the sequencer sets, one for each cycle of the window.} -400 -1085 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -980 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -950 0 0 {name=p2 lab=VSS}
 T {logic in kit cells: STEER and RET act only in test mode} -400 -930 0 0 0.25 0.25 {}
@@ -19,6 +20,12 @@ N -400 -880 -260 -880 {lab=STEER}
 N -400 -780 -260 -780 {lab=RET}
 N -400 -680 -260 -680 {lab=LOWRANGE}
 N -400 -580 -300 -580 {lab=TEN}
+T {return units from the sequencer, straight to their switches} -400 -540 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -400 -500 0 0 {name=p10 lab=RU1}
+C {devices/ipin.sym} -400 -470 0 0 {name=p11 lab=RU2}
+C {devices/ipin.sym} -400 -440 0 0 {name=p12 lab=RU4}
+C {devices/ipin.sym} -400 -410 0 0 {name=p13 lab=RU8}
+C {devices/ipin.sym} -400 -380 0 0 {name=p14 lab=RU16}
 C {sky130_stdcells/nand2_1.sym} -200 -860 0 0 {name=xnand_steer VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -260 -840 0 0 {name=l1 sig_type=std_logic lab=TEN}
 C {sky130_stdcells/inv_1.sym} -40 -860 0 0 {name=xinv_steer VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -355,42 +362,129 @@ C {devices/lab_pin.sym} 1400 -770 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -920 0 0 {name=CVF model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -890 0 1 {name=l93 sig_type=std_logic lab=VSS}
 T {0.5 pF: dominant pole, 88 deg margin} 1430 -960 0 0 0.2 0.2 {}
-T {return: a follower from a limited supply against a matched sink, during RET only} 1900 -880 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2140 -760 0 1 {name=MRP W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {return: a follower from a limited supply against a matched sink, during RET only} 1900 -960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 -860 0 1 {name=MRP W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 -790 0 0 {name=l94 sig_type=std_logic lab=VDD}
-N 2120 -760 2120 -790 {lab=VDD}
-N 2120 -730 2120 -710 {lab=PR}
-N 2120 -710 2120 -690 {lab=PR}
-N 2160 -760 2160 -710 {lab=PR}
-N 2160 -710 2120 -710 {lab=PR}
-N 2000 -710 2120 -710 {lab=PR}
-C {devices/lab_wire.sym} 2120 -710 0 0 {name=l96 sig_type=std_logic lab=PR}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -660 0 0 {name=MRN W=0.47 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2360 -890 0 0 {name=l146 sig_type=std_logic lab=VDD}
+N 2360 -860 2360 -890 {lab=VDD}
+N 2360 -830 2360 -800 {lab=PR}
+N 2400 -860 2400 -800 {lab=PR}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 -750 0 0 {name=MRN W=0.47 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2080 -660 0 0 {name=l97 sig_type=std_logic lab=VSN}
-C {devices/lab_pin.sym} 2120 -630 0 1 {name=l98 sig_type=std_logic lab=VSS}
-N 2120 -660 2120 -630 {lab=VSS}
-T {0.47 against 0.42: the sink's current and 2 to 3 nA more} 2150 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 -680 0 0 {name=MRC1 W=0.5 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2460 -750 0 0 {name=l147 sig_type=std_logic lab=VSN}
+C {devices/lab_pin.sym} 2500 -720 0 1 {name=l148 sig_type=std_logic lab=VSS}
+N 2500 -750 2500 -720 {lab=VSS}
+N 2500 -780 2500 -800 {lab=PR}
+T {0.47 against 0.42: the sink's current and 2 to 3 nA more} 2420 -690 0 0 0.2 0.2 {}
+N 1580 -800 1750 -800 {lab=PR}
+N 1750 -800 1920 -800 {lab=PR}
+N 1920 -800 2090 -800 {lab=PR}
+N 2090 -800 2260 -800 {lab=PR}
+N 2260 -800 2360 -800 {lab=PR}
+N 2360 -800 2400 -800 {lab=PR}
+N 2400 -800 2500 -800 {lab=PR}
+C {devices/lab_wire.sym} 2360 -800 0 0 {name=l149 sig_type=std_logic lab=PR}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -770 0 0 {name=MRS16 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1960 -680 0 0 {name=l100 sig_type=std_logic lab=ICAL}
-C {devices/lab_pin.sym} 2000 -680 0 1 {name=l101 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 2000 -650 0 0 {name=l102 sig_type=std_logic lab=RC}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 -620 0 0 {name=MRC2 W=0.5 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1540 -770 0 0 {name=l150 sig_type=std_logic lab=RU16}
+C {devices/lab_pin.sym} 1580 -770 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -710 0 0 {name=MRU16 W=2 L=10 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1960 -620 0 0 {name=l103 sig_type=std_logic lab=ICAL}
-C {devices/lab_pin.sym} 2000 -590 0 1 {name=l104 sig_type=std_logic lab=VSS}
-N 2000 -620 2000 -590 {lab=VSS}
-T {two 0.5/10 in series: ICAL/120, so a large charge returns in about 18 us at every corner} 1700 -840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1540 -710 0 0 {name=l152 sig_type=std_logic lab=ICAL}
+C {devices/lab_pin.sym} 1580 -680 0 1 {name=l153 sig_type=std_logic lab=VSS}
+N 1580 -710 1580 -680 {lab=VSS}
+C {devices/lab_wire.sym} 1580 -740 0 0 {name=l154 sig_type=std_logic lab=RS16}
+C {sky130_fd_pr/nfet_01v8.sym} 1730 -770 0 0 {name=MRS8 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1710 -770 0 0 {name=l155 sig_type=std_logic lab=RU8}
+C {devices/lab_pin.sym} 1750 -770 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1730 -710 0 0 {name=MRU8 W=1 L=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1710 -710 0 0 {name=l157 sig_type=std_logic lab=ICAL}
+C {devices/lab_pin.sym} 1750 -680 0 1 {name=l158 sig_type=std_logic lab=VSS}
+N 1750 -710 1750 -680 {lab=VSS}
+C {devices/lab_wire.sym} 1750 -740 0 0 {name=l159 sig_type=std_logic lab=RS8}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -770 0 0 {name=MRS4 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1880 -770 0 0 {name=l160 sig_type=std_logic lab=RU4}
+C {devices/lab_pin.sym} 1920 -770 0 1 {name=l161 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -710 0 0 {name=MRU4 W=0.5 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1880 -710 0 0 {name=l162 sig_type=std_logic lab=ICAL}
+C {devices/lab_pin.sym} 1920 -680 0 1 {name=l163 sig_type=std_logic lab=VSS}
+N 1920 -710 1920 -680 {lab=VSS}
+C {devices/lab_wire.sym} 1920 -740 0 0 {name=l164 sig_type=std_logic lab=RS4}
+C {sky130_fd_pr/nfet_01v8.sym} 2070 -770 0 0 {name=MRS2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2050 -770 0 0 {name=l165 sig_type=std_logic lab=RU2}
+C {devices/lab_pin.sym} 2090 -770 0 1 {name=l166 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2070 -710 0 0 {name=MRU2A W=0.5 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2050 -710 0 0 {name=l167 sig_type=std_logic lab=ICAL}
+C {devices/lab_pin.sym} 2090 -710 0 1 {name=l168 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 2090 -740 0 0 {name=l169 sig_type=std_logic lab=RS2}
+C {sky130_fd_pr/nfet_01v8.sym} 2070 -650 0 0 {name=MRU2B W=0.5 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2050 -650 0 0 {name=l170 sig_type=std_logic lab=ICAL}
+C {devices/lab_pin.sym} 2090 -620 0 1 {name=l171 sig_type=std_logic lab=VSS}
+N 2090 -650 2090 -620 {lab=VSS}
+C {devices/lab_wire.sym} 2090 -680 0 0 {name=l172 sig_type=std_logic lab=RM2}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -770 0 0 {name=MRS1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 -770 0 0 {name=l173 sig_type=std_logic lab=RU1}
+C {devices/lab_pin.sym} 2260 -770 0 1 {name=l174 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -710 0 0 {name=MRU1A W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 -710 0 0 {name=l175 sig_type=std_logic lab=ICAL}
+C {devices/lab_pin.sym} 2260 -710 0 1 {name=l176 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 2260 -740 0 0 {name=l177 sig_type=std_logic lab=RS1}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -650 0 0 {name=MRU1B W=0.5 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 -650 0 0 {name=l178 sig_type=std_logic lab=ICAL}
+C {devices/lab_pin.sym} 2260 -620 0 1 {name=l179 sig_type=std_logic lab=VSS}
+N 2260 -650 2260 -620 {lab=VSS}
+C {devices/lab_wire.sym} 2260 -680 0 0 {name=l180 sig_type=std_logic lab=RM1}
+T {return units: one for each cycle of the window, so that the return current follows ICAL T.} 1540 -930 0 0 0.2 0.2 {}
+T {Each sinks about ICAL/240 from PR, and a full-scale charge returns within RET at every window.} 1540 -910 0 0 0.2 0.2 {}
+T {0.42/0.5 switches: RU1 to RU16 hold through a burst and are low in normal mode} 1540 -870 0 0 0.2 0.2 {}
+T {16 units:} 1520 -645 0 0 0.2 0.2 {}
+T {four 0.5/10 fingers} 1520 -628 0 0 0.2 0.2 {}
+T {8 units:} 1690 -645 0 0 0.2 0.2 {}
+T {two 0.5/10 fingers} 1690 -628 0 0 0.2 0.2 {}
+T {4 units:} 1860 -645 0 0 0.2 0.2 {}
+T {one 0.5/10} 1860 -628 0 0 0.2 0.2 {}
+T {2 units:} 2030 -585 0 0 0.2 0.2 {}
+T {two 0.5/10 in series} 2030 -568 0 0 0.2 0.2 {}
+T {1 unit:} 2200 -585 0 0 0.2 0.2 {}
+T {two 0.5/20 in series} 2200 -568 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2380 -450 0 0 {name=MRL W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 180 80 180 {}
-L 4 -80 -20 -80 180 {}
-L 4 80 -20 80 180 {}
+L 4 -80 280 80 280 {}
+L 4 -80 -20 -80 280 {}
+L 4 80 -20 80 280 {}
 L 7 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
@@ -38,5 +38,20 @@ T {TEN} -75 134 0 0 0.2 0.2 {}
 L 7 -100 160 -80 160 {}
 B 5 -102.5 157.5 -97.5 162.5 {name=OUT dir=inout}
 T {OUT} -75 154 0 0 0.2 0.2 {}
-T {@symname} -60 185 0 0 0.3 0.3 {}
+L 7 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=RU1 dir=in}
+T {RU1} -75 174 0 0 0.2 0.2 {}
+L 7 -100 200 -80 200 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=RU2 dir=in}
+T {RU2} -75 194 0 0 0.2 0.2 {}
+L 7 -100 220 -80 220 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=RU4 dir=in}
+T {RU4} -75 214 0 0 0.2 0.2 {}
+L 7 -100 240 -80 240 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=RU8 dir=in}
+T {RU8} -75 234 0 0 0.2 0.2 {}
+L 7 -100 260 -80 260 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=RU16 dir=in}
+T {RU16} -75 254 0 0 0.2 0.2 {}
+T {@symname} -60 285 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

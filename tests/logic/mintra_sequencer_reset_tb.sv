@@ -16,11 +16,12 @@ module mintra_sequencer_reset_tb;
 
     logic       steer, ret, srst, lowrange, sel, busy;
     logic [7:0] hits;
-    logic [13:0] outputs;
-    logic [13:0] unknown = '0;
+    logic [4:0] ret_units;
+    logic [18:0] outputs;
+    logic [18:0] unknown = '0;
     bit          clock_running = 1'b0;
 
-    assign outputs = {steer, ret, srst, lowrange, sel, busy, hits};
+    assign outputs = {steer, ret, srst, lowrange, sel, busy, hits, ret_units};
 
     always #50 if (clock_running) clk = ~clk;
 
@@ -29,16 +30,16 @@ module mintra_sequencer_reset_tb;
         .INJ_CYCLES(inj_cycles), .BURST(burst),
         .LOWRANGE_IN(lowrange_in), .SEL_IN(sel_in),
         .STEER(steer), .RET(ret), .SRST(srst), .LOWRANGE(lowrange), .SEL(sel),
-        .BUSY(busy), .HITS(hits)
+        .BUSY(busy), .HITS(hits), .RET_UNITS(ret_units)
     );
 
     // Mark every output bit that is x or z
     task automatic sample(input string phase);
-        for (int bit_index = 0; bit_index < 14; bit_index++)
+        for (int bit_index = 0; bit_index < 19; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
                 if (!unknown[bit_index])
                     $display("unknown output bit %0d (%b) %s at %0.1f ns",
-                             13 - bit_index, outputs[bit_index], phase, $realtime);
+                             18 - bit_index, outputs[bit_index], phase, $realtime);
                 unknown[bit_index] = 1'b1;
             end
     endtask

@@ -24,6 +24,7 @@ module mintra_sequencer_tb;
     logic       disc;
     logic       steer, ret, srst, lowrange, sel, busy;
     logic [7:0] hits;
+    logic [4:0] ret_units;
 
     int  failures = 0;
     int  held_releases = 0;
@@ -41,7 +42,7 @@ module mintra_sequencer_tb;
         .INJ_CYCLES(inj_cycles), .BURST(burst),
         .LOWRANGE_IN(lowrange_in), .SEL_IN(sel_in),
         .STEER(steer), .RET(ret), .SRST(srst), .LOWRANGE(lowrange), .SEL(sel),
-        .BUSY(busy), .HITS(hits)
+        .BUSY(busy), .HITS(hits), .RET_UNITS(ret_units)
     );
 
     channel_stub stub (.STEER(steer), .LOWRANGE(lowrange), .DISC(disc));
@@ -96,7 +97,7 @@ module mintra_sequencer_tb;
 
     always @(posedge clk) begin
         #1;
-        if (rst_n === 1'b1 && (^{steer, ret, srst, lowrange, sel, busy, hits}) === 1'bx)
+        if (rst_n === 1'b1 && (^{steer, ret, srst, lowrange, sel, busy, hits, ret_units}) === 1'bx)
             fail("unknown output");
     end
 
@@ -131,7 +132,7 @@ module mintra_sequencer_tb;
 
     function automatic bit outputs_idle();
         return steer === 1'b0 && ret === 1'b0 && srst === 1'b0 && busy === 1'b0
-            && lowrange === 1'b0 && sel === 1'b0 && hits === 8'd0;
+            && lowrange === 1'b0 && sel === 1'b0 && hits === 8'd0 && ret_units === 5'd0;
     endfunction
 
     // Fail once if a sequence output moves within a number of cycles
@@ -178,7 +179,7 @@ module mintra_sequencer_tb;
     task automatic run_burst(input string name, input int injection_setting, input int burst_setting,
                              input real charge_e, input int chatter, input int expected_hits,
                              input start_t start_mode = SETTLED);
-        int injection_length, injections, cycles, gap, srst_release, clears_before;
+        int injection_length, injections, cycles, gap, srst_release, clears_before, units;
         real ret_fall_time, first_steer_time;
         bit  entry_bound;
 
@@ -186,6 +187,7 @@ module mintra_sequencer_tb;
                  name, injection_setting, burst_setting, charge_e, expected_hits, start_mode.name());
         injection_length = (injection_setting == 0) ? 16 : injection_setting;
         injections = (burst_setting == 0) ? 16 : burst_setting;
+        units = (lowrange_in === 1'b1) ? 2 : injection_length;
         inj_cycles = injection_setting[3:0];
         burst = burst_setting[3:0];
         stub.charge_e = charge_e;
@@ -257,6 +259,7 @@ module mintra_sequencer_tb;
             check(cycles == WINDOW_CYCLES, $sformatf("%s: peak window %0d cycles, expected %0d", name, cycles,
                                                      WINDOW_CYCLES));
             check(srst === 1'b1, {name, ": SRST not asserted with RET"});
+            check(ret_units === units[4:0], $sformatf("%s: %0d return units, expected %0d", name, ret_units, units));
 
             wait_level(RET, 1'b0, RETURN_CYCLES + 20, cycles);
             check(cycles == RETURN_CYCLES, $sformatf("%s: RET width %0d cycles, expected %0d", name, cycles,
@@ -310,13 +313,16 @@ module mintra_sequencer_tb;
         expect_quiet(300, 1'b1, "activity with TEST_EN low");
 
         $display("sequencer bench: settings follow the pins when idle");
+        inj_cycles = 4'd7;
         #17.3;
         test_en = 1'b1;
         repeat (4) next_cycle();
         check(lowrange === 1'b1 && sel === 1'b1, "LOWRANGE or SEL does not follow its pin");
+        check(ret_units === 5'd0, "return units set while idle");
         lowrange_in = 1'b0;
         repeat (4) next_cycle();
         check(lowrange === 1'b0 && sel === 1'b1, "LOWRANGE does not follow its pin");
+        inj_cycles = 4'd2;
         sel_in = 1'b0;
         repeat (4) next_cycle();
         check(steer === 1'b0 && busy === 1'b0, "activity without START");
@@ -336,7 +342,7 @@ module mintra_sequencer_tb;
         sel_in = 1'b1;
         repeat (4) next_cycle();
         fork
-            run_burst("lowrange quiet", 2, 2, 1200.0, 0, 0);
+            run_burst("lowrange quiet", 3, 2, 1200.0, 0, 0);
             begin
                 repeat (20) next_cycle();
                 settings_held = 1'b1;
@@ -352,7 +358,7 @@ module mintra_sequencer_tb;
         lowrange_in = 1'b1;
         sel_in = 1'b1;
         repeat (4) next_cycle();
-        run_burst("lowrange fires", 2, 2, 6000.0, 0, 2);
+        run_burst("lowrange fires", 6, 2, 6000.0, 0, 2);
         lowrange_in = 1'b0;
         sel_in = 1'b0;
 
