@@ -277,7 +277,8 @@ Findings after the sign-off runs
      - In 3 of 80 samples at 1.62 V the stop comparator's copies rested past its
        threshold: a 600 e- pulse fired and was never held.
      - serious
-     - The comparator samples its own track current and trips at two thirds of it.
+     - The comparator samples its own rest current in track and trips at two thirds
+       of it.
      - mc (holds_600), stop_shift (holds_600_shifted)
    * - S2
      - The README gave no pin levels, VDDPA's sensitivity, wake-up time, PEAK's
@@ -285,3 +286,9 @@ Findings after the sign-off runs
      - minor
      - Pins table and operating notes added.
      - read at the next review
+   * - S3
+     - Sixteen full-scale injections at INJ_CYCLES 0 read 26% low at ss_cold, since
+       an ICAL/120 return outlasts RET.
+     - serious
+     - The sequencer sets one return unit, about ICAL/240, per window cycle.
+     - burst bench, row burst_readback
