@@ -77,7 +77,7 @@ that follows large ones within that time is held low.
 
 These figures come from `signoff run signoff/mintra.toml` and `signoff run
 signoff/mintra_stretcher.toml` as `bash .ci/run` ran them on a fresh clone on
-2026-12-22. The channel benches simulate the stretcher core from its extracted layout
+2026-12-23. The channel benches simulate the stretcher core from its extracted layout
 (capacitance only) and every other cell from its schematic; core_droop runs on the
 extracted core alone. No figure here comes from the model, which is not built yet. The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff,
@@ -86,31 +86,34 @@ corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Status |
 |---|---|---|---|---|---|---|
 | Peaking time, 27,000 e- | 1.8 to 2.2 us at tt | 1.95 us | | | 0.15 us | met |
-| Held full scale above baseline | at least 500 mV | 642 mV | 545 mV | 765 mV | 45 mV | met |
-| Same, 1.62 V with VDDPA 50 mV above | at least 500 mV | 643 mV | 545 mV | 774 mV | 45 mV | met |
-| ENC | at most 60 e- (stretch 35) | 25.6 e- | 25.1 e- | 26.2 e- | 34 e- | met |
-| Held-peak INL, 600 to 27,000 e- | at most 2% FS (stretch 1%) | 0.14% | 0.23% | 0.08% | 1.77% | met |
-| Compression, worst of 10 samples at 1.62 V | at most 2% | 0.91% | 0.88% | 1.78% | 0.22% | met |
+| Held full scale above baseline | at least 500 mV | 642 mV | 546 mV | 764 mV | 46 mV | met |
+| Same, 1.62 V with VDDPA 50 mV above | at least 500 mV | 643 mV | 546 mV | 774 mV | 46 mV | met |
+| ENC | at most 60 e- (stretch 35) | 25.6 e- | 25.0 e- | 26.1 e- | 34 e- | met |
+| Held-peak INL, 600 to 27,000 e- | at most 2% FS (stretch 1%) | 0.17% | 0.24% | 0.17% | 1.76% | met |
+| Compression, worst of 10 samples at 1.62 V | at most 2% | 0.95% | 1.31% | 1.82% | 0.18% | met |
 | Fires once on 600 e-, every sample at 1.62 V | 1 hit | 1 | 1 | 1 | | met |
+| Holds once on 600 e-, every sample at 1.62 V | 1 hold | 1 | 1 | 1 | | met |
+| Holds once on 600 e-, stop comparator moved by three sigma | 1 hold | | 1 | | | met |
 | Quiet at zero charge, every sample at 1.62 V | 0 hits | 0 | 0 | 0 | | met |
 | Threshold sigma, 20 samples at 1.62 V | at most 80 e- | 31 e- | | | 49 e- | met |
 | First shaper stage, highest and rest level at 1.62 V | at most 1.4 V, at least 0.2 V | | 0.90 V, 0.42 V | 1.18 V, 0.50 V | 0.22 V | met |
-| Hold droop over 20 us at 85 C, core alone, extracted (droop and core_droop) | at most 5 mV | 0.80 mV | 0.43 mV | 0.17 mV | 4.2 mV | met |
-| Injected charge read back | within 10% | 1.8% | 2.3% | 1.8% | 7.7% | met |
+| Hold droop over 20 us at 85 C, core alone, extracted (droop and core_droop) | at most 5 mV | 0.15 mV | 0.22 mV | 0.07 mV | 4.8 mV | met |
+| Injected charge read back | within 10% | 1.8% | 2.1% | 2.0% | 7.9% | met |
+| Each of 16 full-scale injections at INJ_CYCLES 0 | within 10% | 0.7% | 1.2% | 0.8% | 8.8% | met |
 | Charge that entering test mode puts on IN | at most 20 e- | 4.6 e- | 4.9 e- | 3.7 e- | 15 e- | met |
-| Shaper's lowest level while the ramp returns | at least 0.05 V | 0.169 V | 0.184 V | 0.154 V | 0.10 V | met |
+| Shaper's lowest level while the ramp returns | at least 0.05 V | 0.169 V | 0.184 V | 0.153 V | 0.10 V | met |
 | Supply rejection from VDD | at most 25 e- per mV | 4.1 | 4.9 | 6.5 | 18.5 | met |
 | Preamplifier headroom, 1.62 V, VDDPA 50 mV above | at least 100 mV | 457 mV | 697 mV | 215 mV | 115 mV | met |
-| Power, normal mode | at most 220 uW at tt | 197 uW | | | 23 uW | met |
+| Power, normal mode | at most 220 uW at tt | 198 uW | | | 22 uW | met |
 | Preamplifier phase margin | at least 60 deg | 91.8 deg | 89.1 deg | 93.4 deg | 29 deg | met |
-| Other loops' phase margin | at least 45 deg | 39.5 deg | 48.5 deg | 31.4 deg | -13.6 deg | open |
+| Other loops' phase margin | at least 45 deg | 39.6 deg | 48.6 deg | 31.7 deg | -13.3 deg | open |
 | Reference start-up | at most 20 us | 0.91 us | 1.08 us | 0.48 us | 18.9 us | met |
-| Stretcher track error | at most 1 mV | 0.46 mV | 0.16 mV | 0.81 mV | 0.19 mV | met |
-| Stretcher held error at 600 e- | at most 0.5 mV | 0.56 mV | 0.27 mV | 1.56 mV | -1.06 mV | open |
+| Stretcher track error | at most 1 mV | 0.46 mV | 0.15 mV | 0.81 mV | 0.19 mV | met |
+| Stretcher held error at 600 e- | at most 0.5 mV | 0.35 mV | 0.46 mV | 1.20 mV | -0.70 mV | open |
 | Model against transistors | within 3% | | | | | not built |
 | Sequencer testbench failures, Icarus | 0 | 0 | | | | met |
 | Sequencer outputs unknown after reset | 0 | 0 | | | | met |
-| Routed sequencer, worst setup and hold slack | at least 0 ns | 76.6 ns, 0.22 ns | | | | met (slow and fast Liberty corners, 5% derate) |
+| Routed sequencer, worst setup and hold slack | at least 0 ns | 76.6 ns, 0.13 ns | | | | met (slow and fast Liberty corners, 5% derate) |
 | Routed sequencer, routing and antenna violations | 0 | 0 | | | | met |
 
 The stretcher core signs off on its own (`SIGNOFF PASS`): zero DRC errors in KLayout's and
@@ -124,7 +127,8 @@ armed loop at 25 nA has enough margin on the schematic (47 deg at ff_hot) but no
 the drawn core's wiring, and its held error at 600 e- follows the amplifier's systematic
 offset, which grows with VDD. doc/design_notes.rst records the attempts on both. The
 crossings of process, supply, temperature and passives that the corners leave out are
-in doc/crossings.rst, run on the schematics, where only the held error misses.
+in doc/crossings.rst, run on the schematics, where only the held error misses (0.58 mV
+at ss, 0 C, 1.62 V with low R and C, and 0.51 mV at ff, 85 C, 1.62 V with high R and C).
 
 ## Using it
 
