@@ -3,7 +3,6 @@
 import argparse
 import os
 import pathlib
-import subprocess
 import sys
 import time
 
@@ -305,24 +304,15 @@ def main():
             header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
             netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
             vdd = float(os.environ["SIGNOFF_VDD"])
-        (folder / ".spiceinit").write_text("set ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+        (folder / ".spiceinit").write_text(run_bench.KIT_SETTINGS)
         (folder / "burst.dat").unlink(missing_ok=True)
         (folder / "burst.sp").write_text(deck(args.cycles, args.burst, ical, header, netlist, folder, args.lowrange))
 
         print(f"burst: INJ_CYCLES {args.cycles}, BURST {args.burst}, ICAL {ical * 1e9:.1f} nA"
               f"{', low range' if args.lowrange else ''}, in {folder}", flush=True)
         started = time.monotonic()
-        try:
-            done = subprocess.run(["ngspice", "-b", "burst.sp"], cwd=folder, capture_output=True, text=True,
-                                  timeout=args.timeout, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-        except FileNotFoundError:
-            raise MeasureError("ngspice is not installed") from None
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"ngspice ran longer than {args.timeout:g} s") from None
-        (folder / "burst.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise MeasureError(f"ngspice exited with {done.returncode}; see {folder / 'burst.log'}")
-        loops.check_log(done.stdout + done.stderr)
+        log = run_bench.ngspice(folder, "burst.sp", args.timeout)
+        loops.check_log(log)
         print(f"burst: ngspice took {time.monotonic() - started:.1f} s", flush=True)
         found = burst_figures(folder, args.cycles, args.burst, ical, vdd, args.lowrange)
     except (MeasureError, run_bench.BenchError, loops.LoopError) as error:

@@ -134,6 +134,29 @@ def compose(deck, corner, pdk_root, seed, netlists, folder):
     return "\n".join([title, *header_lines(corner, pdk_root, seed), *cell_lines(netlists, pdk_root), *rest]) + "\n"
 
 
+KIT_SETTINGS = "set ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+
+
+def ngspice(folder, deck, timeout):
+    """Run one deck in batch mode in its folder, with the kit's settings, and keep its log; returns the log text."""
+    folder = pathlib.Path(folder)
+    if not (folder / ".spiceinit").exists():
+        (folder / ".spiceinit").write_text(KIT_SETTINGS)
+    stem = pathlib.Path(deck).stem
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran longer than {timeout:g} s on {deck}") from None
+    log = done.stdout + done.stderr
+    (folder / f"{stem}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {folder / (stem + '.log')}")
+    return log
+
+
 def parse(text):
     """Figures printed as 'name = value'; a failed measure or an ngspice error raises."""
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line) and not FAILED.match(line)]

@@ -5,7 +5,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import figures
@@ -128,21 +127,9 @@ def main():
         shifts = shift_lines(devices, mismatch_slopes(kit.read_text()))
         (folder / "stop_shift.sp").write_text(compose(DECK, header, netlist, stdcells, shifts))
         (folder / "stop_shift.dat").unlink(missing_ok=True)
-        if not (folder / ".spiceinit").exists():
-            (folder / ".spiceinit").write_text("set ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
 
         # Run the channel and read the pulse
-        try:
-            done = subprocess.run(["ngspice", "-b", "stop_shift.sp"], cwd=folder, capture_output=True, text=True,
-                                  timeout=args.timeout, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-        except FileNotFoundError:
-            raise ShiftError("ngspice is not installed") from None
-        except subprocess.TimeoutExpired:
-            raise ShiftError(f"ngspice ran longer than {args.timeout:g} s") from None
-        log = done.stdout + done.stderr
-        (folder / "stop_shift.log").write_text(log)
-        if done.returncode != 0:
-            raise ShiftError(f"ngspice exited with {done.returncode}; see {folder / 'stop_shift.log'}")
+        log = run_bench.ngspice(folder, "stop_shift.sp", args.timeout)
         run_bench.parse(log)
         if log.count("shifted ") < len(devices) or re.search(r"no such (device|vector)|not found", log, re.I):
             raise ShiftError(f"ngspice did not apply every shift; see {folder / 'stop_shift.log'}")
