@@ -292,3 +292,9 @@ Findings after the sign-off runs
      - serious
      - The sequencer sets one return unit, about ICAL/240, per window cycle.
      - burst bench, row burst_readback
+   * - S4
+     - README allowed a 1 us reset after a large pulse, and an endless wait for
+       HELD, which never rose.
+     - serious
+     - RST 2 us or more; RST if HELD stays low 10 us after DISC.
+     - read at the next review

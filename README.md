@@ -57,12 +57,21 @@ DISC arms the stretcher, which follows the pulse to its peak and raises HELD onc
 the peak has passed. While it is armed, PEAK stays at its track level, so sampling
 PEAK on HELD's rising edge reads the wrong level. In the sim bench at tt, ss_cold and
 ff_hot (drawn core, 100 ns time steps) HELD rose 2.3 to 4.6 us after the charge, and
-PEAK came within 1 mV of the held value 0.2 to 0.9 us after HELD. Sample PEAK at least 2 us after HELD rises, as the
-benches do (they read it 7 to 9 us after the charge), then assert RST (the benches
-hold it for 2 us). After RST falls the stretcher tracks again, and its stop comparator
-samples the X current at rest anew. Allow 3 us after RST falls before the next pulse
-can be held (the sample settled within 1 mV 3 to 4 us after the power-up reset, one
-600 e- pulse on the schematic at the three corners).
+PEAK came within 1 mV of the held value 0.2 to 0.9 us after HELD. Sample PEAK at
+least 2 us after HELD rises, then assert RST. Hold RST for at least 2 us, as the sim,
+inl and mc benches do. A shorter reset after a large pulse leaves PEAK above the
+shaper, and the next pulse then arms the stretcher but never raises HELD. After RST
+falls the stretcher tracks again, and its stop comparator samples the X current at
+rest anew. Allow 3 us after RST falls before the next pulse can be held (the sample
+settled within 1 mV 3 to 4 us after the power-up reset, one 600 e- pulse on the
+schematic at the three corners).
+
+HELD does not always rise. A charge that comes while RST is high also leaves PEAK
+above the shaper when the reset ends, and the next pulse arms the stretcher without
+raising HELD, which then stays low until the next RST. A read-out that waits for HELD
+after DISC must therefore assert RST when HELD has not risen 10 us after DISC rose,
+about twice the longest time from a charge to HELD in the sim bench, and drop that
+pulse.
 
 The discharge MOS also sets the event rate. Its saturation current is 5.6 pA at
 tt, 6.6 pA at ss_cold and 4.2 pA at ff_hot by design, and the detector's leakage
@@ -174,7 +183,7 @@ own size, which keeps the MIM corner out of Q.
 
 | Step of a burst | Length at 10 MHz |
 |---|---|
-| stretcher reset, held until DISC is low | 1 us or more |
+| stretcher reset at START, held until DISC is low | 1 us or more, then the wait below; not a guide to the read-out's RST (see Operating the channel) |
 | wait before the first injection | 15 us after START, once the reset is released |
 | steering window | INJ_CYCLES x 100 ns |
 | peak window, DISC rising edges counted into HITS | 8 us |
