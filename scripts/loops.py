@@ -5,11 +5,12 @@ import dataclasses
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import time
 
 import numpy as np
+
+import run_bench
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|could not find"
@@ -486,8 +487,6 @@ def run(loops, folder, timeout):
             raise LoopError(f"no loop entry for {', '.join(missing)}")
     for path in folder.glob("*.dat"):
         path.unlink()
-    if not (folder / ".spiceinit").exists():
-        (folder / ".spiceinit").write_text("set ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
 
     # Run each fixture in an ngspice session of its own, because one hard operating point
     # makes the gmin stepping of a shared one slow for every fixture
@@ -500,16 +499,9 @@ def run(loops, folder, timeout):
         levels[name] = found
         (folder / f"{name}.sp").write_text(deck)
         try:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                                  timeout=timeout, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-        except FileNotFoundError:
-            raise LoopError("ngspice is not installed") from None
-        except subprocess.TimeoutExpired:
-            raise LoopError(f"ngspice ran longer than {timeout} s on fixture {name}") from None
-        (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise LoopError(f"ngspice exited with {done.returncode}; see {folder / (name + '.log')}")
-        check_log(done.stdout + done.stderr)
+            check_log(run_bench.ngspice(folder, f"{name}.sp", timeout))
+        except run_bench.BenchError as error:
+            raise LoopError(f"fixture {name}: {error}") from None
     print(f"loops: ngspice took {time.monotonic() - start:.1f} s", flush=True)
 
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
