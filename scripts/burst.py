@@ -16,7 +16,6 @@ from figures import MeasureError
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "netlist" / "mintra_channel.spice"
 COSIM = ROOT / "netlist" / "mintra_sequencer_cosim.spice"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 ECHARGE = 1.602177e-19
 RAMP_UNITS = 40
@@ -140,7 +139,7 @@ def deck(cycles, count, ical, header, netlist, folder, lowrange=False):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise MeasureError("PDK_ROOT is not set")
-    library = pathlib.Path(pdk_root) / KIT_CELLS
+    library = pathlib.Path(pdk_root) / run_bench.STDCELLS
     if not library.exists():
         raise MeasureError(f"missing {library}")
     cells = kit_cells(cosim + subcircuit, netlist.read_text(), library.read_text())

@@ -16,8 +16,7 @@ CELL = "mintra_stretcher"
 DECISION_NET = "det"
 INSTANCE = "xdut.xstretcher"
 DECK = run_bench.ROOT / "benches" / "stop_shift.sp"
-SLOPES = "sky130A/libs.tech/combined/continuous/models_global.spice"
-STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SLOPES = f"{run_bench.COMBINED}/continuous/models_global.spice"
 SLOPE = re.compile(r"\bsw_mm_vth0_(sky130_fd_pr__\w+)\s*=\s*([-+0-9.eE]+)")
 
 
@@ -115,7 +114,7 @@ def main():
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
         kit = pathlib.Path(os.environ["PDK_ROOT"]) / SLOPES
-        stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / STDCELLS
+        stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / run_bench.STDCELLS
         for path in (netlist, header, kit, stdcells, DECK):
             if not path.exists():
                 raise ShiftError(f"missing {path}")
